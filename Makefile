@@ -15,7 +15,7 @@ SIM_BENCHES := fc admittance offset step power
 
 all: rtl
 
-include mk/rtl.mk
+include $(sort $(wildcard mk/*.mk))
 
 # main job
 sim: rtl

@@ -6,17 +6,28 @@
 * A reversed sign anywhere in this chain makes a negative capacitance.
 
 .subckt multiplier t1 t2 vref ib1 ib2 ib3 ib0 ib4 s3 s2 s1 s0 vdd vss
+* local loops closed
+Xopen  t1 t2 vref ib1 ib2 ib3 ib0 ib4 s3 s2 s1 s0 vdd vss vy vy vz vz
++      multiplier_open
+.ends multiplier
+
+* ----------------------------------------------------------------------------
+* The multiplier with the feedback gates of OTA2 and OTA3 on ports of their
+* own. The local loop bench breaks them there, and the multiplier above
+* closes them with plain wires, so the two share one netlist.
+.subckt multiplier_open t1 t2 vref ib1 ib2 ib3 ib0 ib4 s3 s2 s1 s0 vdd vss
++      vy vy_fb vz vz_fb
 
 * VCVS, alpha = I_B1/I_B2
-Xota1  t1   t2  vy  ib1 vdd vss ota_wide ldeg=240u
-Xota2  vref vy  vy  ib2 vdd vss ota_wide ldeg=480u
+Xota1  t1   t2    vy  ib1 vdd vss ota_wide ldeg=240u
+Xota2  vref vy_fb vy  ib2 vdd vss ota_wide ldeg=480u
 
 * nullor and C_L
 Xcc    vy   x   vz  ib0 vdd vss cccii
 Xcl    x    vss cl
 
 * CCCS, beta = I_B4/(2 I_B3)
-Xota3  vref vz  vz  ib3 vdd vss ota
+Xota3  vref vz_fb vz ib3 vdd vss ota
 Xota4  vz   vref t2 t1 ib4 s3 s2 s1 s0 vdd vss ota_dual
 
 * vz lag-lead
@@ -34,4 +45,4 @@ Xdmp   t1   t2  vss damper
 Cw_vy  vy   vss 10f
 Cw_x   x    vss 20f
 Cw_vz  vz   vss 10f
-.ends multiplier
+.ends multiplier_open
