@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* loop.sp   filter and CMFB loop gains, output node passivity
+* loop.sp   filter and CMFB loop gains, output node admittance
 * ----------------------------------------------------------------------------
 * The loops are broken in demkap_open. The feedback pair's gates draw no
 * current, so a voltage injection gives the differential loop gain. The CMFB
@@ -38,7 +38,8 @@ set wr_singlescale
 set wr_vecnames
 save outp outn fbp fbn vcmfb vcmfb_tc vcm#branch
 
-* differential loop, t = -vod / vfb
+* differential loop, t = -vod / vfb, and the output node admittance
+* The admittance run shares each code's reset with its loop run.
 foreach code 2 5 10
   if $code = 2
     alterparam b3=0
@@ -65,6 +66,18 @@ foreach code 2 5 10
   ac dec 20 10 10meg
   let t = -(v(outp)-v(outn))/(v(fbp)-v(fbn))
   wrdata loop_k{$code}0.dat t
+  alter @vfp[acmag]=0
+  alter @vfn[acmag]=0
+
+  * admittance, loops closed by the bench's 0 V breaks
+  * The sweep runs past 20 MHz so that a peak of |Z| near the top shows
+  * its far side.
+  alter @ipas[acmag]=1
+  ac dec 20 1k 100meg
+  let vd = v(outp)-v(outn)
+  let it = vd*0+1
+  wrdata passivity_k{$code}0.dat it vd
+  alter @ipas[acmag]=0
 end
 
 * CMFB loop at k = 50
@@ -85,18 +98,5 @@ let ti = -iab/(iab+1)
 let tv = {$voltage_plot}.tv
 let t = (tv*ti-1)/(tv+ti+2)
 wrdata loop_cmfb.dat t
-
-* passivity at k = 100, loops closed by the bench's 0 V breaks
-alter @icm[acmag]=0
-alterparam b3=1
-alterparam b2=0
-alterparam b1=1
-alterparam b0=0
-reset
-alter @ipas[acmag]=1
-ac dec 20 1k 20meg
-let vd = v(outp)-v(outn)
-let it = vd*0+1
-wrdata passivity.dat it vd
 .endc
 .end

@@ -45,27 +45,18 @@ XMCM_10  ib_cm  ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
 XMCM_11  ib_cm  ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
 XMCM_12  ib_cm  ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
 
-* OTA1, 12 units
-XMB1_1   ib1    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u  ; 300 nA
+* OTA1, 6 units
+XMB1_1   ib1    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u  ; 150 nA, a quarter of the 600 nA tail
 XMB1_2   ib1    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
 XMB1_3   ib1    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
 XMB1_4   ib1    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
 XMB1_5   ib1    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
 XMB1_6   ib1    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
-XMB1_7   ib1    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
-XMB1_8   ib1    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
-XMB1_9   ib1    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
-XMB1_10  ib1    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
-XMB1_11  ib1    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
-XMB1_12  ib1    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
 
-* OTA2, 6 units
-XMB2_1   ib2    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u  ; 150 nA
+* OTA2, 3 units
+XMB2_1   ib2    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u  ; 75 nA, a quarter of the 300 nA tail
 XMB2_2   ib2    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
 XMB2_3   ib2    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
-XMB2_4   ib2    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
-XMB2_5   ib2    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
-XMB2_6   ib2    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
 
 * OTA3 trim
 * The width of XMB3 is set by C_eq at k = 50 and is the one trim of the
@@ -73,8 +64,8 @@ XMB2_6   ib2    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
 XMB3     ib3    ibias vdd  vdd sg13_hv_pmos w=0.975u l=40u  ; 24.5 nA, trimmed for C_eq
 
 * conveyor, 2.4 units
-XMB0_1   ib0    ibias vdd  vdd sg13_hv_pmos w=1.22u l=40u  ; 60 nA, unit width 1.22u
-XMB0_2   ib0    ibias vdd  vdd sg13_hv_pmos w=1.22u l=40u
+XMB0_1   ib0    ibias vdd  vdd sg13_hv_pmos w=1.43u l=40u  ; 70 nA, unit width 1.43u
+XMB0_2   ib0    ibias vdd  vdd sg13_hv_pmos w=1.43u l=40u
 
 * analog ready, 2 units
 XMRD_1   ib_rdy ibias vdd  vdd sg13_hv_pmos w=1u    l=40u  ; 50 nA

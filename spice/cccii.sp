@@ -28,12 +28,18 @@ XM3   d3  b   x   vss sg13_hv_nmos w=5u  l=1u    ; X nmos, weak inversion
 XM4   d4  h   x   x   sg13_hv_pmos w=5u  l=1u    ; X pmos, well at X
 
 * Z mirrors
-* Sized for a pole near 1 MHz at 60 nA rather than for the last percent of
-* matching, because every slow node in the loop turns the admittance active.
-XMPZ0 d3  d3  vdd vdd sg13_hv_pmos w=8u  l=5u    ; I3 diode
-XMPZ1 z   d3  vdd vdd sg13_hv_pmos w=8u  l=5u    ; I3 copy to Z
-XMNZ0 d4  d4  vss vss sg13_hv_nmos w=8u  l=5u    ; I4 diode
-XMNZ1 z   d4  vss vss sg13_hv_nmos w=8u  l=5u    ; I4 copy to Z
+* Each source carries about 0.3 V of rhigh, so a threshold error moves the
+* current only by dV/(I R) and the mirror matches without large gates.
+* The resistors' own capacitance sits at the sources, where it does not slow
+* the mirror.
+XMPZ0 d3  d3  sp0 vdd sg13_hv_pmos w=2u  l=4u    ; I3 diode, 8 um2
+XMPZ1 z   d3  sp1 vdd sg13_hv_pmos w=2u  l=4u    ; I3 copy to Z
+XRPZ0 vdd sp0 vss rhigh w=0.5u l=1330u            ; 4.3 MOhm, 0.3 V at 70 nA
+XRPZ1 vdd sp1 vss rhigh w=0.5u l=1330u
+XMNZ0 d4  d4  sn0 vss sg13_hv_nmos w=8u  l=1u    ; I4 diode, 8 um2, wide for headroom
+XMNZ1 z   d4  sn1 vss sg13_hv_nmos w=8u  l=1u    ; I4 copy to Z
+XRNZ0 sn0 vss vss rhigh w=0.5u l=1100u            ; 3.6 MOhm, 0.25 V at 70 nA
+XRNZ1 sn1 vss vss rhigh w=0.5u l=1100u
 
 * estimated wire loads
 Cw_a  a   vss 3f
@@ -41,6 +47,10 @@ Cw_b  b   vss 3f
 Cw_h  h   vss 3f
 Cw_d3 d3  vss 4f
 Cw_d4 d4  vss 4f
+Cw_sp0 sp0 vss 4f
+Cw_sp1 sp1 vss 4f
+Cw_sn0 sn0 vss 4f
+Cw_sn1 sn1 vss 4f
 Cw_pb pb  vss 2f
 Cw_ib ib  vss 2f
 .ends cccii

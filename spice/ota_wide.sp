@@ -7,11 +7,14 @@
 
 .subckt ota_wide inp inn out ib vdd vss ldeg=240u
 
-* tails, diode two units and each tail one
-XMN0a ib   ib  vss vss sg13_hv_nmos w=1u l=20u   ; I_B diode, unit a
-XMN0b ib   ib  vss vss sg13_hv_nmos w=1u l=20u   ; I_B diode, unit b
-XMN1  sa   ib  vss vss sg13_hv_nmos w=1u l=20u   ; I_B/2 tail
-XMN2  sb   ib  vss vss sg13_hv_nmos w=1u l=20u   ; I_B/2 tail
+* tails, a quarter in the reference
+* The diode takes I_B/4 from the bias tree and each tail twice that, which
+* saves 0.56 uA in the two OTAs over a diode at the full tail current.
+XMN0  ib   ib  vss vss sg13_hv_nmos w=1u l=20u   ; I_B/4 diode
+XMN1a sa   ib  vss vss sg13_hv_nmos w=1u l=20u   ; I_B/2 tail, unit a
+XMN1b sa   ib  vss vss sg13_hv_nmos w=1u l=20u   ; I_B/2 tail, unit b
+XMN2a sb   ib  vss vss sg13_hv_nmos w=1u l=20u   ; I_B/2 tail, unit a
+XMN2b sb   ib  vss vss sg13_hv_nmos w=1u l=20u   ; I_B/2 tail, unit b
 
 * input pair
 XM1   d1   inp sa  vss sg13_hv_nmos w=10u l=1u   ; W/L 10, weak inversion at 150 nA

@@ -1,31 +1,45 @@
 * ----------------------------------------------------------------------------
-* transconductor.sp   weak-inversion double pair into shared pmos loads
+* transconductor.sp   weak-inversion multi-tanh doublets into shared loads
 * ----------------------------------------------------------------------------
-* Into outp flows G_m x ((inp - inn) - (fbp - fbn)), with
-* G_m = I_tail/(4 n V_T) for each pair. The loads follow vcmfb from the cmfb
+* Into outp flows G_m x ((inp - inn) - (fbp - fbn)). Each input is a
+* multi-tanh doublet, two pairs whose devices are sized 4 to 1 in opposite
+* senses, so their tanh curves sit n V_T ln 4 apart. The sum stays within 4%
+* of its centre slope up to about 50 mV and within 25% up to about 80 mV,
+* where a plain pair has lost 60%. G_m still follows I_tail/(n V_T), so the
+* corner tracks the PTAT reference. The loads follow vcmfb from the cmfb
 * block, which alone sets the output common mode.
 
 .subckt transconductor inp inn outp outn fbp fbn vcmfb ib vdd vss
 
 * tail mirrors
-XMN0  ib    ib  vss vss sg13_hv_nmos w=4u  l=16u  ; 420 nA diode, strong inversion
-XMN1  tails ib  vss vss sg13_hv_nmos w=4u  l=16u  ; signal pair tail, matched 1%
-XMN2  tailf ib  vss vss sg13_hv_nmos w=4u  l=16u  ; feedback pair tail, matched 1%
+XMN0  ib    ib  vss vss sg13_hv_nmos w=4u    l=16u ; 420 nA diode, strong inversion
+XMN1  tsa   ib  vss vss sg13_hv_nmos w=3.14u l=16u ; 330 nA, signal pair a
+XMN2  tsb   ib  vss vss sg13_hv_nmos w=3.14u l=16u ; 330 nA, signal pair b
+XMN3  tfa   ib  vss vss sg13_hv_nmos w=3.14u l=16u ; 330 nA, feedback pair a
+XMN4  tfb   ib  vss vss sg13_hv_nmos w=3.14u l=16u ; 330 nA, feedback pair b
 
-* signal pair, drains crossed so that inp drives current into outp
-XM1   outn  inp tails vss sg13_hv_nmos w=80u l=4u ; W/L 20, inversion coefficient 0.06
-XM2   outp  inn tails vss sg13_hv_nmos w=80u l=4u ; long for low output conductance
+* signal doublet, drains crossed so that inp drives current into outp
+* W/L 24 and 6 carry 4/5 and 1/5 of a tail, both at an inversion
+* coefficient near 0.065.
+XM1a  outn  inp tsa vss sg13_hv_nmos w=96u l=4u
+XM2a  outp  inn tsa vss sg13_hv_nmos w=24u l=4u
+XM1b  outn  inp tsb vss sg13_hv_nmos w=24u l=4u
+XM2b  outp  inn tsb vss sg13_hv_nmos w=96u l=4u
 
-* feedback pair
-XM3   outp  fbp tailf vss sg13_hv_nmos w=80u l=4u ; matches the signal pair
-XM4   outn  fbn tailf vss sg13_hv_nmos w=80u l=4u
+* feedback doublet, alike
+XM3a  outp  fbp tfa vss sg13_hv_nmos w=96u l=4u
+XM4a  outn  fbn tfa vss sg13_hv_nmos w=24u l=4u
+XM3b  outp  fbp tfb vss sg13_hv_nmos w=24u l=4u
+XM4b  outn  fbn tfb vss sg13_hv_nmos w=96u l=4u
 
 * loads set by the common-mode feedback
-XMP1  outp  vcmfb vdd vdd sg13_hv_pmos w=4.8u l=4u ; 1.6 x the cmfb diode, L at the 4u floor for speed
-XMP2  outn  vcmfb vdd vdd sg13_hv_pmos w=4.8u l=4u ; 1.6 x the cmfb diode, L at the 4u floor for speed
+XMP1  outp  vcmfb vdd vdd sg13_hv_pmos w=7.8u l=4u ; 2.6 x the cmfb diode, L at the 4u floor for speed
+XMP2  outn  vcmfb vdd vdd sg13_hv_pmos w=7.8u l=4u ; 2.6 x the cmfb diode, L at the 4u floor for speed
 
 * estimated wire loads
-Cw_tails tails vss 5f
-Cw_tailf tailf vss 5f
+Cw_tsa   tsa   vss 5f
+Cw_tsb   tsb   vss 5f
+Cw_tfa   tfa   vss 5f
+Cw_tfb   tfb   vss 5f
 Cw_ib    ib    vss 2f
 .ends transconductor

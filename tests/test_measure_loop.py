@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# tests/test_measure_loop.py   phase margins and passivity of known responses
+# tests/test_measure_loop.py   margins, passivity and Q of known responses
 # ----------------------------------------------------------------------------
 import itertools
 import os
@@ -49,23 +49,39 @@ def write_gain(path, margin=None, data=None):
     write(path, "frequency", frequency, {"t": gain})
 
 
-def write_passivity(path, frequency=None):
+def write_passivity(path, frequency=None, admittance=None):
     frequency = sweep(10.0, 1e8, 20) if frequency is None else frequency
+    if admittance is None:
+        admittance = passive(frequency)
     voltage = np.full(frequency.shape, 0.5 + 0.5j)
     write(path, "frequency", frequency,
-          {"it": passive(frequency) * voltage, "vd": voltage})
+          {"it": admittance * voltage, "vd": voltage})
 
 
-def passive(frequency):
-    """Re(Y) = 1 uS + 10 uS / (1 + (f / 10 MHz)^2), least at 20 MHz."""
-    return 1e-6 + 10e-6 / (1 + 1j * frequency / 1e7)
+def passive(frequency, scale=1.0):
+    """Re(Y) = 1 uS + 10 uS / (1 + (f / 10 MHz)^2), least at 20 MHz.
+
+    A parallel L and C at 1 MHz add a resonance that leaves Re(Y) as it
+    is, and scale multiplies the whole admittance.
+    """
+    tank = 1j * 20e-6 * (frequency / 1e6 - 1e6 / frequency)
+    return scale * (1e-6 + 10e-6 / (1 + 1j * frequency / 1e7) + tank)
 
 
-def write_set(folder, margins=(70, 55, 65), cmfb=62):
+def parallel_rlc(frequency, quality, centre=1.07e6, resistance=1e5):
+    """Y of R, L and C in parallel, Q = omega_0 R C."""
+    x = frequency / centre
+    return (1 + 1j * quality * (x - 1 / x)) / resistance
+
+
+def write_set(folder, margins=(70, 55, 65), cmfb=62, scales=(1, 2, 4)):
     for code, margin in zip(loop.CODES, margins):
         write_gain(folder / f"loop_k{code}.dat", margin)
     write_gain(folder / "loop_cmfb.dat", cmfb)
-    write_passivity(folder / "passivity.dat")
+    for code, scale in zip(loop.CODES, scales):
+        frequency = sweep(10.0, 1e8, 20)
+        write_passivity(folder / f"passivity_k{code}.dat", frequency,
+                        passive(frequency, scale))
 
 
 def figures(text):
@@ -115,9 +131,14 @@ def test_worst_code_picked(tmp_path, capsys, margins):
 
 def test_passivity_band(tmp_path, capsys):
     write_set(tmp_path)
-    _, values, _ = measure(tmp_path, capsys)
+    status, values, _ = measure(tmp_path, capsys)
+    assert status == 0
     # 1 + 10 / (1 + 2^2) uS at 20 MHz, lower above the band
-    assert values["node_real_min_us"] == pytest.approx(3.0, rel=2e-3)
+    for code, scale in zip(loop.CODES, (1, 2, 4)):
+        assert values[f"node_real_min_k{code}_us"] == \
+            pytest.approx(3.0 * scale, rel=2e-3)
+    # the locked row's code, k = 100
+    assert values["node_real_min_us"] == pytest.approx(12.0, rel=2e-3)
 
 
 def test_passivity_lower_edge():
@@ -150,10 +171,117 @@ def test_no_crossing(tmp_path, capsys):
 
 def test_passivity_band_not_covered(tmp_path, capsys):
     write_set(tmp_path)
-    write_passivity(tmp_path / "passivity.dat", sweep(10.0, 1e7, 20))
+    frequency = sweep(10.0, 1e7, 20)
+    write_passivity(tmp_path / "passivity_k100.dat", frequency,
+                    passive(frequency))
     status, values, _ = measure(tmp_path, capsys)
     assert status == 1
     assert "node_real_min_us" not in values
+    assert "node_real_min_k100_us" not in values
+    assert "node_real_min_k50_us" in values
+
+
+# ------------------------------------------------------------- resonance
+
+@pytest.mark.parametrize("quality", [0.7, 2.0, 5.0, 20.0])
+@pytest.mark.parametrize("per_decade", [20, 50])
+def test_quality_of_parallel_rlc(quality, per_decade):
+    frequency = sweep(1e3, 1e8, per_decade)
+    found, centre = loop.resonance(frequency,
+                                   parallel_rlc(frequency, quality))
+    assert found == pytest.approx(quality, rel=5e-3)
+    assert centre == pytest.approx(1.07e6, rel=1e-3)
+
+
+def test_quality_ignores_scale_and_drive():
+    frequency = sweep(1e3, 1e8, 20)
+    admittance = parallel_rlc(frequency, 5.0, resistance=1e3)
+    found, _ = loop.resonance(frequency, admittance * 1e-4)
+    assert found == pytest.approx(5.0, rel=0.02)
+
+
+def test_quality_of_highest_peak():
+    # a broad peak at 300 kHz under a sharper and higher one at 3 MHz
+    frequency = sweep(1e3, 1e8, 20)
+    low = parallel_rlc(frequency, 1.0, centre=3e5, resistance=1e4)
+    high = parallel_rlc(frequency, 4.0, centre=3e6, resistance=1e5)
+    impedance = 1 / low + 1 / high
+    found, centre = loop.resonance(frequency, 1 / impedance)
+    assert centre == pytest.approx(3e6, rel=0.02)
+    assert found == pytest.approx(4.0, rel=0.05)
+
+
+def test_no_peak_reads_zero():
+    # R parallel C: |Z| falls through the band
+    frequency = sweep(1e3, 1e8, 20)
+    admittance = 1e-5 + 2j * np.pi * frequency * 1e-12
+    assert loop.resonance(frequency, admittance) == (0.0, None)
+
+
+def test_peak_below_band_reads_zero():
+    # resonance at 20 kHz, |Z| falls through 100 kHz and above
+    frequency = sweep(1e3, 1e8, 20)
+    admittance = parallel_rlc(frequency, 5.0, centre=2e4)
+    assert loop.resonance(frequency, admittance) == (0.0, None)
+
+
+def test_rising_at_top_fails():
+    # resonance at 300 MHz, above the sweep
+    frequency = sweep(1e3, 1e8, 20)
+    with pytest.raises(loop.MeasureError, match="still rises"):
+        loop.resonance(frequency, parallel_rlc(frequency, 2.0, centre=3e8))
+
+
+def test_active_peak_fails():
+    frequency = sweep(1e3, 1e8, 20)
+    admittance = parallel_rlc(frequency, 3.0) - 2e-5
+    with pytest.raises(loop.MeasureError, match="active"):
+        loop.resonance(frequency, admittance)
+
+
+@pytest.mark.parametrize("qualities", list(itertools.permutations((2, 5,
+                                                                    3))))
+def test_worst_quality_picked(tmp_path, capsys, qualities):
+    write_set(tmp_path)
+    frequency = sweep(1e3, 1e8, 20)
+    for code, quality in zip(loop.CODES, qualities):
+        write_passivity(tmp_path / f"passivity_k{code}.dat", frequency,
+                        parallel_rlc(frequency, quality))
+    status, values, _ = measure(tmp_path, capsys)
+    assert status == 0
+    assert values["node_q_max"] == pytest.approx(5.0, rel=0.02)
+    for code, quality in zip(loop.CODES, qualities):
+        assert values[f"node_q_k{code}"] == pytest.approx(quality, rel=0.02)
+        assert values[f"node_peak_k{code}_khz"] == pytest.approx(1070,
+                                                                 rel=1e-3)
+    # Re(Y) of the RLC is 1/R everywhere
+    assert values["node_real_min_us"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_code_without_peak(tmp_path, capsys):
+    write_set(tmp_path)
+    frequency = sweep(1e3, 1e8, 20)
+    write_passivity(tmp_path / "passivity_k20.dat", frequency,
+                    parallel_rlc(frequency, 3.0))
+    write_passivity(tmp_path / "passivity_k50.dat", frequency,
+                    1e-5 + 2j * np.pi * frequency * 1e-12)
+    status, values, error = measure(tmp_path, capsys)
+    assert status == 0, error
+    assert values["node_q_k50"] == 0
+    assert "node_peak_k50_khz" not in values
+    assert values["node_q_max"] == pytest.approx(3.0, rel=0.02)
+
+
+def test_code_with_failed_quality(tmp_path, capsys):
+    write_set(tmp_path)
+    frequency = sweep(1e3, 1e8, 20)
+    write_passivity(tmp_path / "passivity_k50.dat", frequency,
+                    parallel_rlc(frequency, 2.0, centre=3e8))
+    status, values, error = measure(tmp_path, capsys)
+    assert status == 1
+    assert "node_q_k50" not in values and "node_q_max" not in values
+    assert "node_q_k20" in values and "node_real_min_k50_us" in values
+    assert "still rises" in error
 
 
 # ------------------------------------------------------------- broken inputs
@@ -162,7 +290,13 @@ FILES = {"loop_k20.dat": ["loop_pm_k20_deg", "loop_pm_deg"],
          "loop_k50.dat": ["loop_pm_k50_deg", "loop_pm_deg"],
          "loop_k100.dat": ["loop_pm_k100_deg", "loop_pm_deg"],
          "loop_cmfb.dat": ["cmfb_pm_deg"],
-         "passivity.dat": ["node_real_min_us"]}
+         "passivity_k20.dat": ["node_real_min_k20_us", "node_q_k20",
+                               "node_peak_k20_khz", "node_q_max"],
+         "passivity_k50.dat": ["node_real_min_k50_us", "node_q_k50",
+                               "node_peak_k50_khz", "node_q_max"],
+         "passivity_k100.dat": ["node_real_min_us", "node_real_min_k100_us",
+                                "node_q_k100", "node_peak_k100_khz",
+                                "node_q_max"]}
 
 
 @pytest.mark.parametrize("name", sorted(FILES))
