@@ -52,7 +52,7 @@ reset
 ac dec 20 100 10k
 let vd = v(inp)-v(inn)
 let it = (v(sp)-v(inp))/50k
-wrdata admittance_k50_dcp.dat vd it
+wrdata admittance_k50_dc25p.dat vd it
 
 * k = 50, -25 mV across the terminals
 alterparam vdc=-25m
@@ -60,7 +60,23 @@ reset
 ac dec 20 100 10k
 let vd = v(inp)-v(inn)
 let it = (v(sp)-v(inp))/50k
-wrdata admittance_k50_dcn.dat vd it
+wrdata admittance_k50_dc25n.dat vd it
+
+* k = 50, +60 mV across the terminals
+alterparam vdc=60m
+reset
+ac dec 20 100 10k
+let vd = v(inp)-v(inn)
+let it = (v(sp)-v(inp))/50k
+wrdata admittance_k50_dc60p.dat vd it
+
+* k = 50, -60 mV across the terminals
+alterparam vdc=-60m
+reset
+ac dec 20 100 10k
+let vd = v(inp)-v(inn)
+let it = (v(sp)-v(inp))/50k
+wrdata admittance_k50_dc60n.dat vd it
 
 * k = 100
 alterparam vdc=0

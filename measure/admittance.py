@@ -20,6 +20,7 @@ BAND_LOW_HZ = 300.0
 BAND_HIGH_HZ = 3000.0
 CEQ_AT_HZ = 1000.0
 PICO = 1e-12
+DC_LEVELS_MV = (25, 60)
 
 
 def load(path):
@@ -68,10 +69,16 @@ def measure(folder, args, report):
     if k100 is not None:
         report.put("ceq_k100_pf", report.attempt("ceq_k100_pf", ceq, *k100))
 
-    # DC bias files, optional as a pair
-    name = "ceq_dc25_change_pct"
-    paths = [folder / "admittance_k50_dcp.dat",
-             folder / "admittance_k50_dcn.dat"]
+    # DC bias pairs, each optional as a pair
+    for level in DC_LEVELS_MV:
+        dc_change(folder, report, level, ceq_k50)
+
+
+def dc_change(folder, report, level, ceq_k50):
+    """Change of C_eq at k = 50 under +level and -level mV of DC."""
+    name = f"ceq_dc{level}_change_pct"
+    paths = [folder / f"admittance_k50_dc{level}p.dat",
+             folder / f"admittance_k50_dc{level}n.dat"]
     present = [path.exists() for path in paths]
     if not any(present):
         return

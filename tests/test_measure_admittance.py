@@ -108,42 +108,62 @@ def test_band_not_covered(tmp_path, capsys):
 
 # ------------------------------------------------------------- DC bias pair
 
+@pytest.mark.parametrize("level", [25, 60])
 @pytest.mark.parametrize("positive, negative", [(510e-12, 480e-12),
                                                 (480e-12, 510e-12),
                                                 (520e-12, 495e-12)])
-def test_dc_change_takes_larger(tmp_path, capsys, positive, negative):
+def test_dc_change_takes_larger(tmp_path, capsys, level, positive, negative):
     write_admittance(tmp_path / "admittance_k50.dat",
                      parallel(FREQUENCY, 500e-12, 0))
     write_admittance(tmp_path / "admittance_k100.dat",
                      parallel(FREQUENCY, 1000e-12, 0))
-    write_admittance(tmp_path / "admittance_k50_dcp.dat",
+    write_admittance(tmp_path / f"admittance_k50_dc{level}p.dat",
                      parallel(FREQUENCY, positive, 0))
-    write_admittance(tmp_path / "admittance_k50_dcn.dat",
+    write_admittance(tmp_path / f"admittance_k50_dc{level}n.dat",
                      parallel(FREQUENCY, negative, 0))
     status, values, _ = measure(tmp_path, capsys)
     assert status == 0
     expected = 100 * max(abs(positive - 500e-12),
                          abs(negative - 500e-12)) / 500e-12
-    assert values["ceq_dc25_change_pct"] == pytest.approx(expected, rel=1e-5)
+    assert values[f"ceq_dc{level}_change_pct"] == pytest.approx(expected,
+                                                               rel=1e-5)
+    other = 85 - level
+    assert f"ceq_dc{other}_change_pct" not in values
 
 
-@pytest.mark.parametrize("present", ["admittance_k50_dcp.dat",
-                                     "admittance_k50_dcn.dat"])
+def test_dc_levels_kept_apart(tmp_path, capsys):
+    write_admittance(tmp_path / "admittance_k50.dat",
+                     parallel(FREQUENCY, 500e-12, 0))
+    write_admittance(tmp_path / "admittance_k100.dat",
+                     parallel(FREQUENCY, 1000e-12, 0))
+    for level, value in ((25, 505e-12), (60, 540e-12)):
+        for sign in "pn":
+            write_admittance(tmp_path / f"admittance_k50_dc{level}{sign}.dat",
+                             parallel(FREQUENCY, value, 0))
+    status, values, _ = measure(tmp_path, capsys)
+    assert status == 0
+    assert values["ceq_dc25_change_pct"] == pytest.approx(1.0, rel=1e-4)
+    assert values["ceq_dc60_change_pct"] == pytest.approx(8.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("present", ["admittance_k50_dc25p.dat",
+                                     "admittance_k50_dc60n.dat"])
 def test_dc_pair_half_present_fails(tmp_path, capsys, present):
     write_set(tmp_path)
     write_admittance(tmp_path / present, parallel(FREQUENCY, 510e-12, 0))
     status, values, error = measure(tmp_path, capsys)
     assert status == 1
-    assert "ceq_dc25_change_pct" not in values
+    level = present[len("admittance_k50_dc"):][:2]
+    assert f"ceq_dc{level}_change_pct" not in values
     assert "ceq_k50_pf" in values
     assert "its pair is present" in error
 
 
-@pytest.mark.parametrize("broken", ["admittance_k50_dcp.dat",
-                                    "admittance_k50_dcn.dat"])
+@pytest.mark.parametrize("broken", ["admittance_k50_dc25p.dat",
+                                    "admittance_k50_dc25n.dat"])
 def test_dc_file_empty_fails(tmp_path, capsys, broken):
     write_set(tmp_path)
-    for name in ("admittance_k50_dcp.dat", "admittance_k50_dcn.dat"):
+    for name in ("admittance_k50_dc25p.dat", "admittance_k50_dc25n.dat"):
         write_admittance(tmp_path / name, parallel(FREQUENCY, 510e-12, 0))
     (tmp_path / broken).write_text("")
     status, values, error = measure(tmp_path, capsys)
