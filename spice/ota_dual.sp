@@ -24,56 +24,56 @@ XMN1d tail ib   vss  vss sg13_hv_nmos w=4u  l=8u   ; tail quarter d
 
 * group 0, 1 unit
 XS1   g0   s0   tail vss sg13_hv_nmos w=2u  l=0.5u  ; unit switch, 10 kOhm on
-XA1   d1   inp  g0   vss sg13_hv_nmos w=10u l=0.5u  ; W/L 20, inversion coefficient 0.04
-XB1   d2   inn  g0   vss sg13_hv_nmos w=10u l=0.5u
+XA1   d1   inp  g0   vss sg13_hv_nmos w=14u l=0.7u  ; W/L 20, IC 0.04, 9.8 um2 for matching
+XB1   d2   inn  g0   vss sg13_hv_nmos w=14u l=0.7u
 
 * group 1, 2 units
 XS2   g1   s1   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA2   d1   inp  g1   vss sg13_hv_nmos w=10u l=0.5u
-XB2   d2   inn  g1   vss sg13_hv_nmos w=10u l=0.5u
+XA2   d1   inp  g1   vss sg13_hv_nmos w=14u l=0.7u
+XB2   d2   inn  g1   vss sg13_hv_nmos w=14u l=0.7u
 XS3   g1   s1   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA3   d1   inp  g1   vss sg13_hv_nmos w=10u l=0.5u
-XB3   d2   inn  g1   vss sg13_hv_nmos w=10u l=0.5u
+XA3   d1   inp  g1   vss sg13_hv_nmos w=14u l=0.7u
+XB3   d2   inn  g1   vss sg13_hv_nmos w=14u l=0.7u
 
 * group 2, 4 units
 XS4   g2   s2   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA4   d1   inp  g2   vss sg13_hv_nmos w=10u l=0.5u
-XB4   d2   inn  g2   vss sg13_hv_nmos w=10u l=0.5u
+XA4   d1   inp  g2   vss sg13_hv_nmos w=14u l=0.7u
+XB4   d2   inn  g2   vss sg13_hv_nmos w=14u l=0.7u
 XS5   g2   s2   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA5   d1   inp  g2   vss sg13_hv_nmos w=10u l=0.5u
-XB5   d2   inn  g2   vss sg13_hv_nmos w=10u l=0.5u
+XA5   d1   inp  g2   vss sg13_hv_nmos w=14u l=0.7u
+XB5   d2   inn  g2   vss sg13_hv_nmos w=14u l=0.7u
 XS6   g2   s2   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA6   d1   inp  g2   vss sg13_hv_nmos w=10u l=0.5u
-XB6   d2   inn  g2   vss sg13_hv_nmos w=10u l=0.5u
+XA6   d1   inp  g2   vss sg13_hv_nmos w=14u l=0.7u
+XB6   d2   inn  g2   vss sg13_hv_nmos w=14u l=0.7u
 XS7   g2   s2   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA7   d1   inp  g2   vss sg13_hv_nmos w=10u l=0.5u
-XB7   d2   inn  g2   vss sg13_hv_nmos w=10u l=0.5u
+XA7   d1   inp  g2   vss sg13_hv_nmos w=14u l=0.7u
+XB7   d2   inn  g2   vss sg13_hv_nmos w=14u l=0.7u
 
 * group 3, 8 units
 XS8   g3   s3   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA8   d1   inp  g3   vss sg13_hv_nmos w=10u l=0.5u
-XB8   d2   inn  g3   vss sg13_hv_nmos w=10u l=0.5u
+XA8   d1   inp  g3   vss sg13_hv_nmos w=14u l=0.7u
+XB8   d2   inn  g3   vss sg13_hv_nmos w=14u l=0.7u
 XS9   g3   s3   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA9   d1   inp  g3   vss sg13_hv_nmos w=10u l=0.5u
-XB9   d2   inn  g3   vss sg13_hv_nmos w=10u l=0.5u
+XA9   d1   inp  g3   vss sg13_hv_nmos w=14u l=0.7u
+XB9   d2   inn  g3   vss sg13_hv_nmos w=14u l=0.7u
 XS10  g3   s3   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA10  d1   inp  g3   vss sg13_hv_nmos w=10u l=0.5u
-XB10  d2   inn  g3   vss sg13_hv_nmos w=10u l=0.5u
+XA10  d1   inp  g3   vss sg13_hv_nmos w=14u l=0.7u
+XB10  d2   inn  g3   vss sg13_hv_nmos w=14u l=0.7u
 XS11  g3   s3   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA11  d1   inp  g3   vss sg13_hv_nmos w=10u l=0.5u
-XB11  d2   inn  g3   vss sg13_hv_nmos w=10u l=0.5u
+XA11  d1   inp  g3   vss sg13_hv_nmos w=14u l=0.7u
+XB11  d2   inn  g3   vss sg13_hv_nmos w=14u l=0.7u
 XS12  g3   s3   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA12  d1   inp  g3   vss sg13_hv_nmos w=10u l=0.5u
-XB12  d2   inn  g3   vss sg13_hv_nmos w=10u l=0.5u
+XA12  d1   inp  g3   vss sg13_hv_nmos w=14u l=0.7u
+XB12  d2   inn  g3   vss sg13_hv_nmos w=14u l=0.7u
 XS13  g3   s3   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA13  d1   inp  g3   vss sg13_hv_nmos w=10u l=0.5u
-XB13  d2   inn  g3   vss sg13_hv_nmos w=10u l=0.5u
+XA13  d1   inp  g3   vss sg13_hv_nmos w=14u l=0.7u
+XB13  d2   inn  g3   vss sg13_hv_nmos w=14u l=0.7u
 XS14  g3   s3   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA14  d1   inp  g3   vss sg13_hv_nmos w=10u l=0.5u
-XB14  d2   inn  g3   vss sg13_hv_nmos w=10u l=0.5u
+XA14  d1   inp  g3   vss sg13_hv_nmos w=14u l=0.7u
+XB14  d2   inn  g3   vss sg13_hv_nmos w=14u l=0.7u
 XS15  g3   s3   tail vss sg13_hv_nmos w=2u  l=0.5u
-XA15  d1   inp  g3   vss sg13_hv_nmos w=10u l=0.5u
-XB15  d2   inn  g3   vss sg13_hv_nmos w=10u l=0.5u
+XA15  d1   inp  g3   vss sg13_hv_nmos w=14u l=0.7u
+XB15  d2   inn  g3   vss sg13_hv_nmos w=14u l=0.7u
 
 * branch diodes, two units each
 XMP1a d1   d1   vdd  vdd sg13_hv_pmos w=24u l=4u   ; I1 diode, unit a

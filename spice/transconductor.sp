@@ -13,10 +13,10 @@
 
 * tail mirrors
 XMN0  ib    ib  vss vss sg13_hv_nmos w=4u    l=16u ; 420 nA diode, strong inversion
-XMN1  tsa   ib  vss vss sg13_hv_nmos w=3.14u l=16u ; 330 nA, signal pair a
-XMN2  tsb   ib  vss vss sg13_hv_nmos w=3.14u l=16u ; 330 nA, signal pair b
-XMN3  tfa   ib  vss vss sg13_hv_nmos w=3.14u l=16u ; 330 nA, feedback pair a
-XMN4  tfb   ib  vss vss sg13_hv_nmos w=3.14u l=16u ; 330 nA, feedback pair b
+XMN1  tsa   ib  vss vss sg13_hv_nmos w=3.24u l=16u ; 340 nA, signal pair a
+XMN2  tsb   ib  vss vss sg13_hv_nmos w=3.24u l=16u ; 340 nA, signal pair b
+XMN3  tfa   ib  vss vss sg13_hv_nmos w=3.24u l=16u ; 340 nA, feedback pair a
+XMN4  tfb   ib  vss vss sg13_hv_nmos w=3.24u l=16u ; 340 nA, feedback pair b
 
 * signal doublet, drains crossed so that inp drives current into outp
 * W/L 24 and 6 carry 4/5 and 1/5 of a tail, both at an inversion
