@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * control_fixture.inc   demkap_ctrl co-simulated in Icarus
 * ----------------------------------------------------------------------------
-* The deck sets t_reset, defines the net vddc at {vddc} and connects k3..k0
-* and ready to demkap. Run `make rtl` first, so that the compiled design
-* exists under build/rtl/.
+* The deck sets t_reset, defines the net vddc at {vddc}, connects k3..k0
+* and ready to demkap, and runs its transient with tmax 1u at most, which
+* the logic's output delay below relies on. Run `make rtl` first, so that
+* the compiled design exists under build/rtl/.
 
 * core clock, digital
 * The clock stays in the event domain. An analog clock source put two
@@ -28,17 +29,28 @@ Actrl_in   [ctrl_rst_n ready 0 0 0 0 0]
 
 * control logic
 * Inputs and outputs follow the module's port order, vectors MSB first.
+* Outputs reach the analog side 1 us after the clock edge, not 1 ns. Icarus
+* cannot go back in time. With 1 ns, an output inside an accepted step made
+* ngspice redo that step up to the output at first order, and where the
+* redo failed its truncation check the retry lay before the Icarus time
+* ('time reversal in Icarus Shim VPI', the run void). A delay of at least
+* tmax puts each output after the step that made it, so no step is redone.
 Actrl_logic [ctrl_d_clk ctrl_d_rst_n ctrl_d_ready ctrl_d_load
 +            ctrl_d_code3 ctrl_d_code2 ctrl_d_code1 ctrl_d_code0]
 +           [ctrl_d_k3 ctrl_d_k2 ctrl_d_k1 ctrl_d_k0 ctrl_d_clamped] ctrl_cosim
-.model ctrl_cosim d_cosim(simulation="ivlng"
+.model ctrl_cosim d_cosim(simulation="ivlng" delay=1u
 +                         sim_args=["$ROOT/build/rtl/demkap_ctrl.vvp"])
 
 * logic to analog, 1 kOhm source impedance
+* Code edges of 1 us, not 2 ns. The step that reaches a code event can be
+* 1 us long and the first one after it a tenth of that, so a 2 ns edge,
+* the level shifter flip and the select switch fell into one step, and
+* Newton failed down to the least step at every corner. The code now
+* crosses the shifters' threshold about 1.5 us after the clock edge.
 Actrl_out  [ctrl_d_k3 ctrl_d_k2 ctrl_d_k1 ctrl_d_k0 ctrl_d_clamped]
 +          [ctrl_k3 ctrl_k2 ctrl_k1 ctrl_k0 ctrl_clamped] ctrl_dac
 .model ctrl_dac dac_bridge(out_low=0 out_high={vddc} out_undef={vddc/2}
-+                          t_rise=2n t_fall=2n)
++                          t_rise=1u t_fall=1u)
 Rctrl_k3   ctrl_k3 k3 1k
 Rctrl_k2   ctrl_k2 k2 1k
 Rctrl_k1   ctrl_k1 k1 1k
