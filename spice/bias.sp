@@ -58,12 +58,12 @@ XMB2_1   ib2    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u  ; 75 nA, a quarter of
 XMB2_2   ib2    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
 XMB2_3   ib2    ibias vdd  vdd sg13_hv_pmos w=1u    l=40u
 
-* OTA3 trim
-* The width of XMB3 is set by C_eq at k = 50 and is the one trim of the
-* tree. 0.975u gives 24.5 nA.
-XMB3     ib3    ibias vdd  vdd sg13_hv_pmos w=0.975u l=40u  ; 24.5 nA, trimmed for C_eq
+* OTA3, a design-time size
+* The width of XMB3 was chosen at design time for C_eq = 500 pF at k = 50
+* at typical, where it absorbs the conveyor gain a_X. No part is trimmed.
+XMB3     ib3    ibias vdd  vdd sg13_hv_pmos w=0.975u l=40u  ; 24.5 nA, sets beta with I_B4
 
-* conveyor, 2.4 units
+* conveyor, 2.8 units
 XMB0_1   ib0    ibias vdd  vdd sg13_hv_pmos w=1.43u l=40u  ; 70 nA, unit width 1.43u
 XMB0_2   ib0    ibias vdd  vdd sg13_hv_pmos w=1.43u l=40u
 

@@ -10,7 +10,7 @@
 .subckt cccii y x z ib vdd vss
 
 * bias reference
-XMN0  ib  ib  vss vss sg13_hv_nmos w=1u  l=20u   ; 60 nA diode, long for matching
+XMN0  ib  ib  vss vss sg13_hv_nmos w=1u  l=20u   ; 70 nA diode, long for matching
 XMN1  h   ib  vss vss sg13_hv_nmos w=1u  l=20u   ; I0 sink under the replica
 XMN2  pb  ib  vss vss sg13_hv_nmos w=1u  l=20u   ; I0 into the pmos reference
 XMP0  pb  pb  vdd vdd sg13_hv_pmos w=1u  l=10u   ; pmos reference diode

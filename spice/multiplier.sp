@@ -36,11 +36,11 @@ Xota4  vz   vref t2 t1 ib4 s3 s2 s1 s0 vdd vss ota_dual
 * instead of turning inductive, so the extra lag of the fast nodes no longer
 * makes its real part negative.
 *
-* C_e is binary sections switched by the select bits, so it follows the code.
-* The resonance that it damps scales with g_m4, that is with the code, while
-* a fixed C_e would lag most at k = 20, whose corner is highest, and pull the
-* tuning ratio under 4.5. With C_e in step with the code the vz lag at each
-* corner frequency is the same.
+* Most of C_e is binary sections switched by the select bits, so it follows
+* the code. The resonance that it damps scales with g_m4, that is with the
+* code, while a fixed 0.94 pF lagged most at k = 20, whose corner is highest,
+* and pulled the tuning ratio under 4.5. The fixed 0.19 pF keeps the quality
+* factor of the output resonance under 4 at k = 20.
 XRE    vz   e   vss rhigh w=0.5u l=60u               ; 0.2 MOhm, zero near 850 kHz at k = 100
 XCEF   e    vss cap_cmim w=11.3u l=11.3u            ; 0.19 pF, always on
 XCE0   e    e0  cap_cmim w=7.1u  l=7.1u             ; 0.075 pF, one unit
@@ -59,4 +59,9 @@ Xdmp   t1   t2  vss damper
 Cw_vy  vy   vss 10f
 Cw_x   x    vss 20f
 Cw_vz  vz   vss 10f
+Cw_e   e    vss 5f
+Cw_e0  e0   vss 2f
+Cw_e1  e1   vss 2f
+Cw_e2  e2   vss 2f
+Cw_e3  e3   vss 2f
 .ends multiplier_open
