@@ -8,21 +8,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN    := signoff/demkap.toml
 
-# filter benches at typical
-SIM_BENCHES := fc admittance offset step power
-
-.PHONY: all sim test pytest signoff pending clean
+.PHONY: all test pytest signoff pending clean
 
 all: rtl
 
 include $(sort $(wildcard mk/*.mk))
-
-# main job
-sim: rtl
-	@for bench in $(SIM_BENCHES); do \
-	  echo "== $$bench (tt)"; \
-	  $(SIGNOFF) sim $(MAIN) $$bench --corner tt | grep -E '^[a-z0-9_]+ = ' || exit 1; \
-	done
 
 # what CI runs
 test: rtl pytest signoff pending
