@@ -3,10 +3,10 @@
 * ----------------------------------------------------------------------------
 * Into outp flows G_m x ((inp - inn) - (fbp - fbn)). Each input is a
 * multi-tanh doublet, two pairs whose devices are sized 4 to 1 in opposite
-* senses, so their tanh curves sit n V_T ln 4 apart. The sum stays within 4%
+* senses, so their tanh curves sit n V_T ln 4 apart. The sum stays within 5%
 * of its centre slope up to about 50 mV and within 25% up to about 80 mV,
-* where a plain pair has lost 60%. G_m still follows I_tail/(n V_T), so the
-* corner tracks the PTAT reference. The loads follow vcmfb from the cmfb
+* where a plain pair has lost two thirds. G_m still follows I_tail/(n V_T),
+* so the corner tracks the PTAT reference. The loads follow vcmfb from the cmfb
 * block, which alone sets the output common mode.
 
 .subckt transconductor inp inn outp outn fbp fbn vcmfb ib vdd vss

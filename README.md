@@ -28,36 +28,43 @@ The transconductor drives the output nodes t1 and t2, which carry the multiplier
 
 ## 2 Results
 
-The table below gives each row of the specification and the project's own rows from the whole sign-off run recorded in the datasheet (section 6, run S1). Every figure comes from the schematic netlist, with junction areas and estimated wire loads. No layout is extracted yet. The worst figure is the one nearest its limit over the corners that the row names, as the run's table gives it.
+The table below gives each row of the specification and the project's own rows from the whole sign-off run recorded in the datasheet (section 6, run S2). Every figure comes from the schematic netlist, with junction areas and estimated wire loads. No layout is extracted yet. The worst figure is the one nearest its limit over the corners that the row names, as the run's table gives it.
 
 | row | limit | typical | worst | status |
 |---|---|---|---|---|
-| corner_k50 | 750 Hz to 1250 Hz | 943.2 Hz | 853.9 Hz (slow) | met |
-| tuning_ratio | at least 4.5 | 4.552 | typical only | met |
-| admittance_phase | at least 80° | 83.13° | 82.40° (slow) | met |
-| ceq_linearity | at most 10% | slow only | 0.075% (slow) | met |
-| offset_sigma | at most 20 mV | 34.5 mV | typical only | open |
-| step_settle | at most 2.5 ms | 1.503 ms | 1.764 ms (slow) | met |
-| step_overshoot | at most 10% | 0.004% | 0.013% (slow) | met |
-| power | at most 40 µW | 34.24 µW | typical only | met |
-| ceq_k50 | 450 pF to 550 pF | 500.4 pF | typical only | met |
-| ceq_k100 | 750 pF to 1250 pF | 983.9 pF | 896.3 pF (fast) | met |
-| loop_margin | at least 60° | 91.46° | 91.43° (fast) | met |
-| cmfb_margin | at least 60° | 76.51° | 75.88° (fast) | met |
-| node_passivity | at least 1 µS | 3.304 µS | 3.264 µS (slow) | met |
-| startup | at most 2 ms | 0.958 ms | 1.018 ms (slow) | met |
+| corner_k50 | 750 Hz to 1250 Hz | 996.9 Hz | 1109.3 Hz (fast) | met |
+| tuning_ratio | at least 4.5 | 4.550 | typical only | met |
+| admittance_phase | at least 80° | 84.08° | 83.35° (slow) | met |
+| ceq_linearity | at most 10% | slow only | 0.012% (slow) | met |
+| offset_sigma | at most 20 mV | 10.88 mV | typical only | met |
+| step_settle | at most 2.5 ms | 1.224 ms | 1.348 ms (slow) | met |
+| step_overshoot | at most 10% | under 0.01% | 0.0014% (slow) | met |
+| power | at most 40 µW | 36.80 µW | typical only | met |
+| ceq_k50 | 450 pF to 550 pF | 509.1 pF | typical only | met |
+| ceq_k100 | 750 pF to 1250 pF | 1002.9 pF | 1095.1 pF (slow) | met |
+| loop_margin | at least 60° | 91.58° | 91.56° (fast) | met |
+| cmfb_margin | at least 60° | 68.20° | 67.39° (fast) | met |
+| node_passivity | at least 1 µS | 3.567 µS | 3.535 µS (fast) | met |
+| startup | at most 2 ms | 0.433 ms | 0.628 ms (slow) | met |
 | model_agreement | at most 10% | not built | | open |
 | logic_bench, logic_reset | 0 | not built | | open |
 | flow_setup, flow_hold, flow_violations | 0 | not built | | open |
-| ceq_dc25 (own) | at most 10% | 2.49% | 4.81% (fast) | met |
-| offset_k100 (own) | 3σ at most 25 mV | 1002 mV | typical only | open |
-| corner_k100_mismatch (own) | 375 Hz to 625 Hz | not measured, seed 23 has no corner | typical only | open |
-| conveyor_gain (own) | at least 0.75 | 0.826 | 0.824 (slow) | met |
-| conveyor_rx (own) | at most 330 kΩ | 292.2 kΩ | 299.3 kΩ (slow) | met |
-| startup_slow_vdd (own) | at most 2 ms | 1.577 ms | 1.577 ms (fast) | met |
+| ceq_dc25 (own) | at most 10% | 0.43% | 1.04% (fast) | met |
+| ceq_dc60 (own) | at most 10% | 2.18% | 5.17% (fast) | met |
+| offset_k100 (own) | 3σ at most 25 mV | 58.6 mV | typical only | out of reach |
+| corner_k50_mismatch (own) | 750 Hz to 1250 Hz | 942.2 Hz to 1063.0 Hz | typical only | met |
+| corner_k100_mismatch (own) | 375 Hz to 625 Hz | 477.8 Hz to 544.6 Hz | typical only | met |
+| conveyor_gain (own) | at least 0.75 | 0.826 | 0.823 (slow) | met |
+| conveyor_rx (own) | at most 330 kΩ | 282.0 kΩ | 298.5 kΩ (slow) | met |
+| startup_slow_vdd (own) | at most 2 ms | 1.471 ms | 1.614 ms (slow) | met |
 | code_before_core (own) | 0 | 0 | 0 | met |
+| ota2_margin (own) | at least 60° | 99.70° | 93.43° (fast) | met |
+| ota3_margin (own) | at least 60° | 84.19° | 83.51° (fast) | met |
+| vref_node (own) | at most 0.5 | 0.189 | 0.209 (fast) | met |
+| conveyor_margin (own) | at least 60° | 90.14° | 89.97° (fast) | met |
+| node_q (own) | at most 5 | 2.09 | 2.98 (fast) | met |
 
-The stretch rows, admittance phase of 85° and offset sigma of 10 mV, are missed at 82.40° and 34.5 mV. Every open row stands in signoff/pending with its reason.
+The stretch rows, admittance phase of 85° and offset sigma of 10 mV, are missed at 83.35° and 10.88 mV. The own row offset_k100 is out of reach with this multiplier after three recorded attempts and stays printed as unmet. Every open row stands in signoff/pending with its reason.
 
 ## 3 Tools
 
@@ -83,7 +90,9 @@ python3 -m pip install pytest numpy
 make
 ```
 
-`make sim` runs the filter's benches at typical and prints the corner, C_eq, phase, offset, settling and power. `make test` is the test command that CI runs. It runs the pytest tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
+`make sim` is the main job. It runs the filter's benches at typical without mismatch samples and prints the corners, the tuning ratio, C_eq, the least phase, the nominal offset, the settling and the power, one `name = value` line each. `make test` is the test command that CI runs. It runs the pytest tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs `make sim` once before it.
+
+Two records run outside CI. `make offset-budget` runs the offset bench over the 30 seeds with mismatch in one block at a time and writes doc/offset_budget.md, in about 25 minutes on 8 cores. `make crossings` runs each block's shortest bench once at seven crossings of the specification's ranges and writes doc/crossings.md, in about 7 minutes.
 
 ## 5 Contents
 
@@ -95,6 +104,7 @@ The folders hold the parts below.
 | rtl/ | demkap_ctrl, the select-code sequencer |
 | benches/ | ngspice decks and their shared fixtures |
 | measure/ | figure arithmetic run as bench post scripts |
-| tests/ | pytest tests of measure/, with their cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review and failure notes |
+| mk/ | make fragments and the scripts that they run |
+| tests/ | pytest tests of measure/ and of those scripts, with their cases |
+| signoff/ | the sign-off configuration, the locked limits, the pending list and the crossings configuration |
+| doc/ | datasheet, design review, failure notes, offset budget and crossings |
