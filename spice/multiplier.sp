@@ -47,7 +47,7 @@ XCE0   e    e0  cap_cmim w=7.1u  l=7.1u             ; 0.075 pF, one unit
 XCE1   e    e1  cap_cmim w=10u   l=10u              ; two units
 XCE2   e    e2  cap_cmim w=14.1u l=14.1u            ; four units
 XCE3   e    e3  cap_cmim w=20u   l=20u              ; eight units, 0.94 pF in all at k = 100
-XSE0   e0   s0  vss  vss sg13_hv_nmos w=2u l=0.5u   ; section switches, a few kOhm on
+XSE0   e0   s0  vss  vss sg13_hv_nmos w=2u l=0.5u   ; section switches, about 1 kOhm on
 XSE1   e1   s1  vss  vss sg13_hv_nmos w=2u l=0.5u
 XSE2   e2   s2  vss  vss sg13_hv_nmos w=2u l=0.5u
 XSE3   e3   s3  vss  vss sg13_hv_nmos w=2u l=0.5u

@@ -10,7 +10,7 @@ With the degenerated Z mirrors the fc bench at typical gave fc_ratio = 4.46 agai
 
 ## 2 Cause
 
-The multiplier alone was unchanged. Its C_eq at codes 2 and 10 differed by under 1.5% from the design before, and its phase at 300 Hz to 3 kHz by under 0.2°. The design before had a systematic offset of 9.4 mV at k = 100, which lowered the feedback pair's G_m and raised α there and so pulled fc_k100 down by about 2%. Removing the offset removed that help. The true ratio is set by three losses. The damper's 8 pF is fixed, so it is 4% of C_eq at k = 20 and 0.8% at k = 100. The multiplier's own fixed part adds about 1.7%. The larger loss is phase. At the k = 20 corner, near 2.3 kHz, the r_x·C_L pole and the vz pole together lag about 5°, while at the k = 100 corner, near 500 Hz, the lag is near 1°. A lag acts as a conductance beside G_m, so it lowers fc_k20 by about 9% and fc_k100 by about 2%.
+The multiplier alone was unchanged. A scratch AC deck of the multiplier with its bias tree, run during the design and not kept in the project, gave C_eq at codes 2 and 10 within 1.5% of the design before, and its phase at 300 Hz to 3 kHz within 0.2°. The design before had a systematic offset of 9.4 mV at k = 100 (offset bench, run S1), which lowered the feedback pair's G_m and raised α there and so pulled fc_k100 down by about 2%. Removing the offset removed that help. The true ratio is set by three losses. The damper's 8 pF is fixed, so it is 4% of C_eq at k = 20 and 0.8% at k = 100. The multiplier's own fixed part adds about 1.7%. The larger loss is phase. At the k = 20 corner, near 2.3 kHz, the r_x·C_L pole and the vz pole together lag about 5°, while at the k = 100 corner, near 500 Hz, the lag is near 1°. A lag acts as a conductance beside G_m, so it lowers fc_k20 by about 9% and fc_k100 by about 2%.
 
 ## 3 Attempts
 
