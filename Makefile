@@ -10,7 +10,7 @@ MAIN    := signoff/demkap.toml
 
 .PHONY: all test pytest signoff pending clean
 
-all: rtl
+all: rtl layout
 
 include $(sort $(wildcard mk/*.mk))
 
@@ -21,7 +21,7 @@ pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration runs whole. OPEN passes, FAIL and ERROR stop the build.
-signoff: rtl
+signoff: rtl layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; \

@@ -28,7 +28,7 @@
 * admittance of the conveyor into X. So the margin of T = Y_x/Y_CL stands
 * for the conveyor's stability. Y_x has no right-half-plane pole, since X
 * shorted leaves no loop, and the margin also bounds the peaking of
-* v_x/v_y. A second conveyor with C_L and OTA3, as in the conveyor bench,
+* v_x/v_y. A second core at code 5, as in the conveyor bench,
 * gives Y_x and the admittance into Y, and a twin of C_L gives Y_CL. The Y
 * port of the multiplier's own conveyor loads vy inside the OTA2 loop, and
 * its Z port loads vz inside the OTA3 loop.
@@ -75,21 +75,26 @@ Iz3   0 vzfb dc 0 ac 0
 
 * ---------------------------------------------------------------- conveyor
 
-* second tree at code 0, on a PTAT reference of its own
+* second tree at code 5, on a PTAT reference of its own
+* At code 0 the open select switches leave the C_e sections and OTA4's
+* sources floating, and the operating point failed at slow.
 Bref2 ibias2 0 i=100n*(temper+273.15)/300.15
-Xbia2 vdd 0 ibias2 0 0 0 0 ib_tc2 ib_cm2 ib12 ib22 ib32 ib02 ib42 ib_rdy2
-+     vref2 bias
+Vs23  s23 0 0
+Vs22  s22 0 {vdd}
+Vs21  s21 0 0
+Vs20  s20 0 {vdd}
+Xbia2 vdd 0 ibias2 s23 s22 s21 s20 ib_tc2 ib_cm2 ib12 ib22 ib32 ib02 ib42
++     ib_rdy2 vref2 bias
 XD2tc ib_tc2  ib_tc2  0 0 sg13_hv_nmos w=1u l=20u
 XD2cm ib_cm2  ib_cm2  0 0 sg13_hv_nmos w=1u l=20u
 XD21  ib12    ib12    0 0 sg13_hv_nmos w=1u l=20u
 XD22  ib22    ib22    0 0 sg13_hv_nmos w=1u l=20u
-XD24  ib42    ib42    0 0 sg13_hv_nmos w=1u l=20u
 XD2rd ib_rdy2 ib_rdy2 0 0 sg13_hv_nmos w=1u l=20u
 
-* conveyor, C_L and OTA3
-Xcc   yc xc zc ib02 vdd 0 cccii
-Xcl   xc 0 cl
-Xota3 vref2 zc zc ib32 vdd 0 ota
+* second core, outputs held at 1.5 V
+Xcore2 yc zc zc vref2 tc1 tc2 ib02 ib32 ib42 s23 s22 s21 s20 vdd 0 core
+Vtc1  tc1 0 dc 1.5
+Vtc2  tc2 0 dc 1.5
 
 * Y at the DC level of vy through 100 kOhm, about the output resistance of
 * OTA2. Rvf and Cvf keep the OTA2 runs off Y and load vy by only 10 pS.
@@ -99,9 +104,26 @@ Ey    yd 0 vyf 0 1
 Vyc   ya yd dc 0 ac 0
 Ryc   ya yc 100k
 
-* X drive, and the twin of C_L
-Ixc   0 xc dc 0 ac 0
-Xclt  xt 0 cl
+* X drive inside the second core, and the twin of C_L
+* The twin is sixteen kit units as in cl, drawn out here because the
+* extracted core brings no cl subcircuit with it.
+Ixc   0 xcore2.x dc 0 ac 0
+XT1   xt 0 cap_cmim w=20.4u l=20.4u
+XT2   xt 0 cap_cmim w=20.4u l=20.4u
+XT3   xt 0 cap_cmim w=20.4u l=20.4u
+XT4   xt 0 cap_cmim w=20.4u l=20.4u
+XT5   xt 0 cap_cmim w=20.4u l=20.4u
+XT6   xt 0 cap_cmim w=20.4u l=20.4u
+XT7   xt 0 cap_cmim w=20.4u l=20.4u
+XT8   xt 0 cap_cmim w=20.4u l=20.4u
+XT9   xt 0 cap_cmim w=20.4u l=20.4u
+XT10  xt 0 cap_cmim w=20.4u l=20.4u
+XT11  xt 0 cap_cmim w=20.4u l=20.4u
+XT12  xt 0 cap_cmim w=20.4u l=20.4u
+XT13  xt 0 cap_cmim w=20.4u l=20.4u
+XT14  xt 0 cap_cmim w=20.4u l=20.4u
+XT15  xt 0 cap_cmim w=20.4u l=20.4u
+XT16  xt 0 cap_cmim w=20.4u l=20.4u
 Vxt   xt 0 dc 0 ac 0
 
 .options method=gear reltol=1e-4
@@ -109,7 +131,7 @@ Vxt   xt 0 dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 save vy vyfb vz vzfb vref vrefm vy2#branch vz3#branch vr#branch
-save xc yc ya vxt#branch
+save xcore2.x yc ya vxt#branch
 
 * The conveyor is its own circuit at AC, so its two runs ride on the OTA2
 * runs at k = 20 and cost no operating point of their own.
@@ -140,7 +162,7 @@ foreach code 2 10
   set voltage_plot = $curplot
   if $code = 2
     let ycl = -i(vxt)
-    let yx = 1/v(xc) - ycl
+    let yx = 1/v(xcore2.x) - ycl
     wrdata conveyor_x.dat yx ycl
   end
   alter @vy2[acmag]=0

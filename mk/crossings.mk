@@ -11,6 +11,6 @@ CROSSINGS_RUN    ?= C1
 # Each block's shortest bench runs once at every corner of the crossings
 # file, one bench at a time. The file sits below signoff/, so the whole
 # runs of signoff/*.toml that CI makes leave it out.
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) signoff/crossings/run_crossings.py --config $(CROSSINGS_CONFIG) \
 	  --doc $(CROSSINGS_DOC) --run $(CROSSINGS_RUN) --signoff $(SIGNOFF)

@@ -15,7 +15,7 @@ SIM_FIGURES := fc:fc_k20_hz,fc_k50_hz,fc_k100_hz,fc_ratio \
 
 .PHONY: sim
 
-sim:
+sim: layout
 	@mkdir -p $(SIM_LOGS)
 	@for item in $(SIM_FIGURES); do \
 	  bench=$${item%%:*}; \

@@ -41,16 +41,15 @@ XMNZ1 z   d4  sn1 vss sg13_hv_nmos w=8u  l=1u    ; I4 copy to Z
 XRNZ0 sn0 vss vss rhigh w=0.5u l=1100u            ; 3.6 MOhm, 0.25 V at 70 nA
 XRNZ1 sn1 vss vss rhigh w=0.5u l=1100u
 
-* estimated wire loads
-Cw_a  a   vss 3f
-Cw_b  b   vss 3f
-Cw_h  h   vss 3f
-Cw_d3 d3  vss 4f
-Cw_d4 d4  vss 4f
-Cw_sp0 sp0 vss 4f
-Cw_sp1 sp1 vss 4f
-Cw_sn0 sn0 vss 4f
-Cw_sn1 sn1 vss 4f
-Cw_pb pb  vss 2f
-Cw_ib ib  vss 2f
+* source bypass
+* A degenerated diode is slow, (1 + g_m R)/g_m against its gate and wiring
+* capacitance, and the drawn d3 and d4 nets made the two mirrors lag apart
+* until the output nodes lost their passivity at the fast corner. These
+* capacitors short the resistors above a few hundred kilohertz, where the
+* mirrors then run at the speed of plain diodes. At DC they do nothing.
+XCP0  sp0 vdd cap_cmim w=10u l=10u                 ; 150 fF, bottom plate on the rail
+XCP1  sp1 vdd cap_cmim w=10u l=10u
+XCN0  sn0 vss cap_cmim w=10u l=10u
+XCN1  sn1 vss cap_cmim w=10u l=10u
+
 .ends cccii

@@ -10,5 +10,4 @@
 .subckt damper t1 t2 vss
 XRD   t1  m   vss rppd w=2u l=380u                 ; 190 squares, about 50 kOhm
 XCD   m   t2  cap_cmim w=73u l=73u             ; about 8 pF
-Cw_m  m   vss 5f
 .ends damper

@@ -17,8 +17,4 @@ XM2   out inn tail vss sg13_hv_nmos w=16u l=4u   ; 64 um2, 1.2 mV pair offset
 XMP1  d1  d1  vdd vdd sg13_hv_pmos w=4u  l=8u    ; 32 um2, pole near 400 kHz
 XMP2  out d1  vdd vdd sg13_hv_pmos w=4u  l=8u    ; 32 um2, pole near 400 kHz
 
-* estimated wire loads
-Cw_d1   d1   vss 2f
-Cw_tail tail vss 2f
-Cw_ib   ib   vss 2f
 .ends ota

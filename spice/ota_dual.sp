@@ -94,15 +94,4 @@ XMN3  outp n2   vss  vss sg13_hv_nmos w=24u l=4u   ; I2/2 out of outp
 XMN4  n1   n1   vss  vss sg13_hv_nmos w=24u l=4u   ; I1/2 diode
 XMN5  outn n1   vss  vss sg13_hv_nmos w=24u l=4u   ; I1/2 out of outn
 
-* estimated wire loads
-Cw_d1   d1   vss 8f
-Cw_d2   d2   vss 8f
-Cw_n1   n1   vss 3f
-Cw_n2   n2   vss 3f
-Cw_tail tail vss 6f
-Cw_g0   g0   vss 2f
-Cw_g1   g1   vss 2f
-Cw_g2   g2   vss 3f
-Cw_g3   g3   vss 4f
-Cw_ib   ib   vss 2f
 .ends ota_dual

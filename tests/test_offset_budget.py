@@ -282,10 +282,10 @@ def test_superposition_of_the_same_draws():
 # ------------------------------------------------------------- entries
 
 def tiny_project(root):
-    (root / "signoff").mkdir()
+    (root / "signoff" / "views").mkdir(parents=True)
     (root / "spice").mkdir()
     (root / "benches").mkdir()
-    (root / "signoff" / "demkap.toml").write_text(
+    (root / "signoff" / "views" / "schematic.toml").write_text(
         'include = "signoff/limits.toml"\n'
         '[[cell]]\nname = "pair"\nschematic = "spice/pair.sp"\n'
         '[[cell]]\nname = "load"\nschematic = "spice/load.sp"\n'

@@ -76,8 +76,9 @@ The project needs these tools on the machine.
 | ngspice 45 with d_cosim and ivlng | every bench, and the co-simulation of demkap_ctrl |
 | Icarus Verilog 13 | demkap_ctrl for co-simulation |
 | Yosys with read_slang | synthesis check of demkap_ctrl (`make rtl-synth`) |
-| IHP SG13G2 kit under $PDK_ROOT | device models |
-| Python 3 with pytest and NumPy | measurement scripts and their tests |
+| IHP SG13G2 kit under $PDK_ROOT | device models, Magic's device generators and the KLayout layer colours |
+| Magic 8.3 | draws the core from layout/*.tcl (`make layout`) |
+| Python 3 with pytest, NumPy and the KLayout module | measurement scripts, the layout's resistor layers and rule margins, and their tests |
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The present verdict is SIGNOFF OPEN, since the rows and parts in signoff/pending are not met or not built.
 
@@ -86,7 +87,7 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The present ve
 These two commands do all the set-up on a fresh machine with the tools above.
 
 ```
-python3 -m pip install pytest numpy
+python3 -m pip install pytest numpy klayout
 make
 ```
 
@@ -100,11 +101,12 @@ The folders hold the parts below.
 
 | folder | holds |
 |---|---|
-| spice/ | one block a file, the leaves, the multiplier and demkap |
+| spice/ | one block a file, the leaves, the drawn core, the multiplier and demkap |
+| layout/ | Magic Tcl scripts of the core's blocks and its assembly, the GDS resistor step, the rule-margin script and the layout picture |
 | rtl/ | demkap_ctrl, the select-code sequencer |
 | benches/ | ngspice decks and their shared fixtures |
 | measure/ | figure arithmetic run as bench post scripts |
 | mk/ | make fragments and the scripts that they run |
-| tests/ | pytest tests of measure/ and of those scripts, with their cases |
-| signoff/ | the sign-off configuration, the locked limits, the pending list and the crossings configuration |
+| tests/ | pytest tests of measure/, layout/ and mk/ scripts, with their cases, and faults/ with the planted faults |
+| signoff/ | the sign-off configurations (the filter on the extracted core, and the core alone), the locked limits, the pending list, the shared filter part, the schematic view and the crossings configuration |
 | doc/ | datasheet, design review, failure notes, offset budget and crossings |
