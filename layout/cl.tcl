@@ -5,33 +5,15 @@
 # TopMetal1, bottom plates (vss) on Metal5. Port x leaves at the top edge,
 # vss at the bottom edge, each as a Metal3 pad on a via stack.
 
+source [file join [file dirname [file normalize [info script]]] plates.tcl]
+
 namespace eval ::cl {
     variable unit   20.4    ;# cap_cmim side
     variable plate  21.6    ;# Metal5 bottom plate side
     variable pitch  22.2    ;# plate pitch, 0.6 um apart
     variable bridge 3.0     ;# bridge width
     variable pad    2.6     ;# Metal3 pad side
-}
-
-# rectangle in microns
-proc ::cl::rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# via area with metals 0.4 um wider
-proc ::cl::via {cut lower upper x1 y1 x2 y2} {
-    rect $lower [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    rect $upper [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    rect $cut $x1 $y1 $x2 $y2
-}
-
-# Metal3 port pad
-proc ::cl::port_pad {name x1 y1 x2 y2} {
-    rect m3 $x1 $y1 $x2 $y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c m3
-    port make
+    namespace import ::plates::*
 }
 
 load cl

@@ -7,6 +7,8 @@
 # into one l = 380 um. The far end (m) reaches the top plate on TopMetal1.
 # Ports t1, t2 and vss leave at the bottom edge as Metal3 pads.
 
+source [file join [file dirname [file normalize [info script]]] plates.tcl]
+
 namespace eval ::damper {
     variable finger 76.0    ;# rppd finger, five in series for 380 um
     variable gap    0.7     ;# finger gap, EXTBlock grown 0.18 needs 0.31 (EXTB.b)
@@ -15,27 +17,7 @@ namespace eval ::damper {
     variable pad    2.6     ;# Metal3 pad side
     variable res_x  2.3     ;# rppd lower-left
     variable res_y  4.0
-}
-
-# rectangle in microns
-proc ::damper::rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# via area with metals 0.4 um wider
-proc ::damper::via {cut lower upper x1 y1 x2 y2} {
-    rect $lower [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    rect $upper [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    rect $cut $x1 $y1 $x2 $y2
-}
-
-# Metal3 port pad
-proc ::damper::port_pad {name x1 y1 x2 y2} {
-    rect m3 $x1 $y1 $x2 $y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c m3
-    port make
+    namespace import ::plates::*
 }
 
 # place a generated device with its lower-left at x y

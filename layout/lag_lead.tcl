@@ -6,6 +6,8 @@
 # on a via stack. R_e lies across the top. Ports vss and s0 to s3 leave at
 # the bottom edge, vz at the top edge, each as a Metal3 pad.
 
+source [file join [file dirname [file normalize [info script]]] plates.tcl]
+
 namespace eval ::lag_lead {
     variable sides  {11.3 7.1 10.0 14.1 20.0}  ;# CEF, CE0 to CE3
     variable gap    1.2     ;# bottom plate space
@@ -15,19 +17,7 @@ namespace eval ::lag_lead {
     variable sw_y   4.0     ;# switch outline bottom
     variable res_x  4.0     ;# R_e lower-left
     variable res_y  33.0
-}
-
-# rectangle in microns
-proc ::lag_lead::rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# via area with metals 0.4 um wider
-proc ::lag_lead::via {cut lower upper x1 y1 x2 y2} {
-    rect $lower [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    rect $upper [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    rect $cut $x1 $y1 $x2 $y2
+    namespace import ::plates::*
 }
 
 # via stack over one area, from cut list
@@ -52,14 +42,6 @@ proc ::lag_lead::ring {x1 y1 x2 y2} {
     rect hvpsc [expr {$x1 + 0.4}] [expr {$y2 - 0.33}] [expr {$x2 - 0.4}] [expr {$y2 - 0.17}]
     rect hvpsc [expr {$x1 + 0.17}] [expr {$y1 + 0.4}] [expr {$x1 + 0.33}] [expr {$y2 - 0.4}]
     rect hvpsc [expr {$x2 - 0.33}] [expr {$y1 + 0.4}] [expr {$x2 - 0.17}] [expr {$y2 - 0.4}]
-}
-
-# Metal3 port pad
-proc ::lag_lead::port_pad {name x1 y1 x2 y2} {
-    rect m3 $x1 $y1 $x2 $y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c m3
-    port make
 }
 
 # place a generated device with its lower-left at x y

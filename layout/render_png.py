@@ -9,7 +9,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 900, 700
+WIDTH, HEIGHT = 1200, 440
 
 
 def main(argv):

@@ -165,7 +165,7 @@ def test_whole_run_writes_document_and_fails(tmp_path, capsys):
     assert "| corner_k50 | met on the schematic (specified at tt only) |" in doc
     assert "| hot | crossing | ff | 3.0 V | 1.08 V | 70 °C | bcs |" in doc
     assert "| tt | locked |" in doc
-    assert "| cccii | cccii | 2 of 3 |" in doc
+    assert "| cccii | core (conveyor) | 2 of 3 |" in doc
     assert "cccii failed" not in doc
     assert "loop failed, signoff sim exited with 1" in doc
     assert "| linearity | ota_wide | 0 of 3 |" in doc

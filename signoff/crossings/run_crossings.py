@@ -29,15 +29,15 @@ from pathlib import Path
 
 # bench, blocks it stands in for
 BENCHES = (
-    ("fc", "transconductor, ota_dual, bias"),
-    ("loop", "cmfb, damper"),
+    ("fc", "transconductor, core (OTA4), bias"),
+    ("loop", "cmfb, core (damper)"),
     ("linearity", "ota_wide"),
-    ("admittance", "ota, cl"),
-    ("cccii", "cccii"),
+    ("admittance", "core (OTA3, C_L)"),
+    ("cccii", "core (conveyor)"),
     ("startup", "level_shifter, analog_ready"),
 )
 # added once its deck exists
-LOCAL_LOOPS = ("local_loops", "ota_wide, ota (multiplier local loops)")
+LOCAL_LOOPS = ("local_loops", "ota_wide, core (multiplier local loops)")
 LOCAL_LOOPS_DECK = Path("benches/local_loops.sp")
 
 FIGURE_ITEM = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
@@ -293,8 +293,8 @@ def write_document(path, run_name, command, configuration, results):
         f"--corner ALL --samples 0`, where ALL lists the {len(corner_names)} "
         "corners, one bench at a time, with the corners of a bench in "
         "parallel and no mismatch samples. Every figure comes from the "
-        "schematic netlist, with estimated wire loads and no extracted "
-        "layout.")
+        "sign-off netlists, the core extracted from its layout and the "
+        "other blocks schematic with estimated wire loads.")
     add("")
 
     add("## 2 Corners")

@@ -28,43 +28,45 @@ The transconductor drives the output nodes t1 and t2, which carry the multiplier
 
 ## 2 Results
 
-The table below gives each row of the specification and the project's own rows from the whole sign-off run recorded in the datasheet (section 6, run S2). Every figure comes from the schematic netlist, with junction areas and estimated wire loads. No layout is extracted yet. The worst figure is the one nearest its limit over the corners that the row names, as the run's table gives it.
+The table below gives each row of the specification and the project's own rows in two views, from the two whole runs recorded in the datasheet (section 7). The extracted view is run E1, the sign-off itself, with the core as its extracted netlist. The schematic view is run V1, with the core as schematic. The blocks outside the core are schematic in both, with junction areas and estimated wire loads. The worst figure is the one nearest its limit over the corners that the row names, as the run's table gives it, and the status is that of the sign-off run E1.
 
-| row | limit | typical | worst | status |
-|---|---|---|---|---|
-| corner_k50 | 750 Hz to 1250 Hz | 996.9 Hz | 1109.3 Hz (fast) | met |
-| tuning_ratio | at least 4.5 | 4.550 | typical only | met |
-| admittance_phase | at least 80° | 84.08° | 83.35° (slow) | met |
-| ceq_linearity | at most 10% | slow only | 0.012% (slow) | met |
-| offset_sigma | at most 20 mV | 10.88 mV | typical only | met |
-| step_settle | at most 2.5 ms | 1.224 ms | 1.348 ms (slow) | met |
-| step_overshoot | at most 10% | under 0.01% | 0.0014% (slow) | met |
-| power | at most 40 µW | 36.80 µW | typical only | met |
-| ceq_k50 | 450 pF to 550 pF | 509.1 pF | typical only | met |
-| ceq_k100 | 750 pF to 1250 pF | 1002.9 pF | 1095.1 pF (slow) | met |
-| loop_margin | at least 60° | 91.58° | 91.56° (fast) | met |
-| cmfb_margin | at least 60° | 68.20° | 67.39° (fast) | met |
-| node_passivity | at least 1 µS | 3.567 µS | 3.535 µS (fast) | met |
-| startup | at most 2 ms | 0.433 ms | 0.628 ms (slow) | met |
-| model_agreement | at most 10% | not built | | open |
-| logic_bench, logic_reset | 0 | not built | | open |
-| flow_setup, flow_hold, flow_violations | 0 | not built | | open |
-| ceq_dc25 (own) | at most 10% | 0.43% | 1.04% (fast) | met |
-| ceq_dc60 (own) | at most 10% | 2.18% | 5.17% (fast) | met |
-| offset_k100 (own) | 3σ at most 25 mV | 58.6 mV | typical only | out of reach |
-| corner_k50_mismatch (own) | 750 Hz to 1250 Hz | 942.2 Hz to 1063.0 Hz | typical only | met |
-| corner_k100_mismatch (own) | 375 Hz to 625 Hz | 477.8 Hz to 544.6 Hz | typical only | met |
-| conveyor_gain (own) | at least 0.75 | 0.826 | 0.823 (slow) | met |
-| conveyor_rx (own) | at most 330 kΩ | 282.0 kΩ | 298.5 kΩ (slow) | met |
-| startup_slow_vdd (own) | at most 2 ms | 1.471 ms | 1.614 ms (slow) | met |
-| code_before_core (own) | 0 | 0 | 0 | met |
-| ota2_margin (own) | at least 60° | 99.70° | 93.43° (fast) | met |
-| ota3_margin (own) | at least 60° | 84.19° | 83.51° (fast) | met |
-| vref_node (own) | at most 0.5 | 0.189 | 0.209 (fast) | met |
-| conveyor_margin (own) | at least 60° | 90.14° | 89.97° (fast) | met |
-| node_q (own) | at most 5 | 2.09 | 2.98 (fast) | met |
+| row | limit | extracted, typical | extracted, worst | schematic, typical | schematic, worst | status |
+|---|---|---|---|---|---|---|
+| corner_k50 | 750 Hz to 1250 Hz | 990.4 Hz | 1101.5 Hz (fast) | 999.5 Hz | 1112.3 Hz (fast) | met |
+| tuning_ratio | at least 4.5 | 4.541 | typical only | 4.554 | typical only | met |
+| admittance_phase | at least 80° | 83.88° | 83.11° (slow) | 84.17° | 83.45° (slow) | met |
+| ceq_linearity | at most 10% | slow only | 0.012% (slow) | slow only | 0.012% (slow) | met |
+| offset_sigma | at most 20 mV | 10.67 mV | typical only | 11.14 mV | typical only | met |
+| step_settle | at most 2.5 ms | 1.231 ms | 1.355 ms (slow) | 1.221 ms | 1.346 ms (slow) | met |
+| step_overshoot | at most 10% | under 0.01% | 0.0016% (slow) | under 0.01% | 0.0015% (slow) | met |
+| power | at most 40 µW | 36.80 µW | typical only | 36.80 µW | typical only | met |
+| ceq_k50 | 450 pF to 550 pF | 511.8 pF | typical only | 508.1 pF | typical only | met |
+| ceq_k100 | 750 pF to 1250 pF | 1008.1 pF | 1100.3 pF (slow) | 1001.0 pF | 904.9 pF (fast) | met |
+| loop_margin | at least 60° | 91.61° | 91.59° (fast) | 91.57° | 91.55° (fast) | met |
+| cmfb_margin | at least 60° | 69.04° | 68.26° (fast) | 68.14° | 67.33° (fast) | met |
+| node_passivity | at least 1 µS | 3.576 µS | 3.541 µS (fast) | 3.564 µS | 3.532 µS (fast) | met |
+| startup | at most 2 ms | 0.554 ms | 0.621 ms (slow) | 0.379 ms | 0.620 ms (slow) | met |
+| model_agreement | at most 10% | not built | | | | open |
+| logic_bench, logic_reset | 0 | not built | | | | open |
+| flow_setup, flow_hold, flow_violations | 0 | not built | | | | open |
+| ceq_dc25 (own) | at most 10% | 0.43% | 1.04% (fast) | 0.43% | 1.04% (fast) | met |
+| ceq_dc60 (own) | at most 10% | 2.19% | 5.18% (fast) | 2.18% | 5.17% (fast) | met |
+| offset_k100 (own) | 3σ at most 25 mV | 59.5 mV | typical only | 67.4 mV | typical only | out of reach |
+| corner_k50_mismatch (own) | 750 Hz to 1250 Hz | 923.6 Hz to 1051.5 Hz | typical only | 926.9 Hz to 1053.1 Hz | typical only | met |
+| corner_k100_mismatch (own) | 375 Hz to 625 Hz | 443.4 Hz to 523.3 Hz | typical only | 454.2 Hz to 541.1 Hz | typical only | met |
+| conveyor_gain (own) | at least 0.75 | 0.826 | 0.823 (slow) | 0.826 | 0.823 (slow) | met |
+| conveyor_rx (own) | at most 330 kΩ | 282.0 kΩ | 298.4 kΩ (slow) | 282.0 kΩ | 298.5 kΩ (slow) | met |
+| startup_slow_vdd (own) | at most 2 ms | 1.475 ms | 1.613 ms (slow) | 1.469 ms | 1.614 ms (slow) | met |
+| code_before_core (own) | 0 | 0 | 0 | 0 | 0 | met |
+| ota2_margin (own) | at least 60° | 95.11° | 88.90° (fast) | 100.1° | 93.98° (fast) | met |
+| ota3_margin (own) | at least 60° | 83.09° | 82.45° (fast) | 84.10° | 83.40° (fast) | met |
+| vref_node (own) | at most 0.5 | 0.186 | 0.207 (fast) | 0.181 | 0.201 (fast) | met |
+| conveyor_margin (own) | at least 60° | 91.27° | 90.89° (fast) | 90.68° | 90.27° (fast) | met |
+| node_q (own) | at most 5 | 1.54 | 2.35 (fast) | 1.26 | 1.86 (fast) | met |
 
-The stretch rows, admittance phase of 85° and offset sigma of 10 mV, are missed at 83.35° and 10.88 mV. The own row offset_k100 is out of reach with this multiplier after three recorded attempts and stays printed as unmet. Every open row stands in signoff/pending with its reason.
+The core alone is signed off by signoff/core.toml (run K1, SIGNOFF PASS). Its DRC in the kit's KLayout deck has no error, its LVS matches, and its own rows hold: core_c_k50 of 235.0 pF to 282.8 pF against 200 pF to 333 pF over the three corners, and the least margins to LU.b (4.20 µm) and to the wide-line spacings on Metal1 to Metal5 and TopMetal2 (Metal5 at 0.00 µm, the rest at 0.06 µm or more).
+
+The stretch rows, admittance phase of 85° and offset sigma of 10 mV, are missed in both views. The own row offset_k100 is out of reach with this multiplier after three recorded attempts and stays printed as unmet. Every open row stands in signoff/pending with its reason.
 
 ## 3 Tools
 
@@ -80,7 +82,7 @@ The project needs these tools on the machine.
 | Magic 8.3 | draws the core from layout/*.tcl (`make layout`) |
 | Python 3 with pytest, NumPy and the KLayout module | measurement scripts, the layout's resistor layers and rule margins, and their tests |
 
-Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The present verdict is SIGNOFF OPEN, since the rows and parts in signoff/pending are not met or not built.
+Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The present verdict is SIGNOFF OPEN for signoff/demkap.toml, since the rows and parts in signoff/pending are not met or not built, and SIGNOFF PASS for signoff/core.toml.
 
 ## 4 Use
 
@@ -91,9 +93,9 @@ python3 -m pip install pytest numpy klayout
 make
 ```
 
-`make sim` is the main job. It runs the filter's benches at typical without mismatch samples and prints the corners, the tuning ratio, C_eq, the least phase, the nominal offset, the settling and the power, one `name = value` line each. `make test` is the test command that CI runs. It runs the pytest tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs `make sim` once before it.
+`make` builds the control logic and the core's layout. `make sim` is the main job. It runs the filter's benches at typical without mismatch samples and prints the corners, the tuning ratio, C_eq, the least phase, the nominal offset, the settling and the power, one `name = value` line each. `make test` is the test command that CI runs. It runs the pytest tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs `make sim` once before it.
 
-Two records run outside CI. `make offset-budget` runs the offset bench over the 30 seeds with mismatch in one block at a time and writes doc/offset_budget.md, in about 25 minutes on 8 cores. `make crossings` runs each block's shortest bench once at seven crossings of the specification's ranges and writes doc/crossings.md, in about 7 minutes.
+`make layout` draws the core in Magic and writes build/layout/core.gds, and `make layout-png` remakes the committed picture doc/core_layout.png from it. Three records run outside CI. `make schematic-view` runs every row again with the core as schematic, for the datasheet's second view. `make offset-budget` runs the offset bench of the schematic view over the 30 seeds with mismatch in one block at a time and writes doc/offset_budget.md, in about 25 minutes on 8 cores. `make crossings` runs each block's shortest bench once at seven crossings of the specification's ranges and writes doc/crossings.md, in about 6 minutes.
 
 ## 5 Contents
 
