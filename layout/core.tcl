@@ -5,8 +5,8 @@
 # below the row or one above it. Metal4 stubs run from the pads into the
 # channels, Metal5 trunks run along them, and Metal4 risers in the gaps
 # between blocks join the two channels. The blocks use Metal1 to Metal3
-# only, apart from the MIM plates of cl, lag_lead and damper, which no
-# route crosses.
+# only, apart from the MIM plates of cl, cccii, lag_lead and damper and
+# their via stacks, which no route crosses.
 
 set here [file dirname [file normalize [info script]]]
 foreach block {cl cccii ota lag_lead ota_dual damper} {
@@ -153,6 +153,17 @@ proc core::name {text layer x y} {
     label $text c $layer
 }
 
+# riser x in the gap right of a block
+proc core::gap_right {block} {
+    variable left
+    variable gap
+    load $block
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    load core
+    expr {$left($block) + $x1 - $x0 + $gap / 2.0}
+}
+
 # ---------------------------------------------------------------- placement
 
 load core
@@ -173,18 +184,6 @@ foreach block $core::order {
     getcell $block
     identify i_$block
     set core::next [expr {$core::next + $x1 - $x0 + $core::gap}]
-}
-
-# riser x in the gap right of a block
-proc core::gap_right {block} {
-    variable left
-    variable pads
-    variable gap
-    load $block
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    load core
-    expr {$left($block) + $x1 - $x0 + $gap / 2.0}
 }
 
 # ---------------------------------------------------------------- lower channel

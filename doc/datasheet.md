@@ -171,7 +171,7 @@ The project's own rows, which answer the design reviews, are given below from th
 
 The planted fault of run E1, a second copy of the OTA3 bias branch, doubled the corner at k = 50 and was caught by corner_k50. The power at typical is 11.151 µA from vdd and 0.27 pA from vddc, and the feedback stage draws its 10.0 µA from a supply of its own and is not counted.
 
-Run E1 took 4 min 57 s of wall time on an 8-core machine, with 32 min 55 s of user CPU time, and run V1 took 3 min 32 s. CI_TIME_SENTENCE
+Run E1 took 4 min 57 s of wall time on an 8-core machine, with 32 min 55 s of user CPU time, and run V1 took 3 min 32 s. CI on a clean clone with an empty HOME, `.ci/run`, which builds the layout and runs `make sim` and then `make test` with both sign-off configurations, took 5 min 46 s of wall time on the same machine against the specification's aim of 30 minutes, and its table of values equalled run E1's.
 
 ## 8 Stability
 
