@@ -103,7 +103,7 @@ The project measures two of the kit's rules again on the built GDS with layout/r
 | Metal5 beside a line wider than 0.39 µm | 0.00 µm, the C_L plates at the 0.6 µm rule for lines wider than 10 µm |
 | TopMetal2 beside a line wider than 5 µm | no TopMetal2 is drawn |
 
-The wiring of the nets between the blocks, from the extracted netlist, is given below against the estimates that the schematic carried before the core was drawn.
+The wiring of the nets between the blocks, from the extracted netlist of run K1, is given below against the estimates that the schematic carried before the core was drawn.
 
 | net | drawn wiring | former estimate |
 |---|---|---|
