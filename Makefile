@@ -10,7 +10,7 @@ MAIN    := signoff/demkap.toml
 
 .PHONY: all test pytest signoff pending clean
 
-all: rtl layout
+all: rtl layout model
 
 include $(sort $(wildcard mk/*.mk))
 
