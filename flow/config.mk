@@ -29,7 +29,9 @@ export CORE_MARGIN      = 22.5
 export PLACE_DENSITY    = 0.60
 
 # timing repair
-export HOLD_SLACK_MARGIN = 0.1
+# Repaired to 0.3 ns of hold, since at 0.1 ns the synchroniser's second
+# stage kept only 0.12 ns at the fast corner.
+export HOLD_SLACK_MARGIN = 0.3
 
 # clock tree
 # Liberty's fanout limit of 8 binds the tree's leaves and its root.

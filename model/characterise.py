@@ -593,7 +593,8 @@ def main(argv=None):
     if complete:
         ceq = (parameters["ax"] * parameters["alpha"] * parameters["beta5"]
                * parameters["cl"])
-        report.put("ceq_k50_pf", ceq / PICO)
+        # the multiplier's k C_L alone, without the damper's C_d
+        report.put("kcl_k50_pf", ceq / PICO)
 
     # transistor filter
     f_transistor = None

@@ -23,8 +23,9 @@ Vvdd  vdd  0 {vdd}
 Vvddc vddc 0 {vddc}
 
 * ---------------------------------------------------------------- filter model
-* The parameter set, one line. Model defaults until a characterised set
-* replaces this line. tb/logic.py reads the values in force from the log.
+* The model's own defaults, 400 pF at k = 50. Each check compares C_eq
+* with what the values in force give, which tb/logic.py reads from the
+* log, so the bench needs no characterised set.
 .model demkap_filter demkap_model
 
 Ndut  inp inn outp outn k3 k2 k1 k0 0 demkap_filter
