@@ -28,45 +28,49 @@ The transconductor drives the output nodes t1 and t2, which carry the multiplier
 
 ## 2 Results
 
-The table below gives each row of the specification and the project's own rows in two views, from the two whole runs recorded in the datasheet (section 7). The extracted view is run E1, the sign-off itself, with the core as its extracted netlist. The schematic view is run V1, with the core as schematic. The blocks outside the core are schematic in both, with junction areas and estimated wire loads. The worst figure is the one nearest its limit over the corners that the row names, as the run's table gives it, and the status is that of the sign-off run E1.
+The table below gives each row of the specification and the project's own rows in three views, from the three runs recorded in the datasheet (section 7). The extracted view is run E2, the sign-off itself, with the core as its extracted netlist. The schematic view is run V2, with the core as schematic. The blocks outside the core are schematic in both, with junction areas and estimated wire loads. The model view is run M1, `make model-sweeps`, the Verilog-A model with the parameters that the model bench characterised at each corner, and it answers six rows. The worst figure is the one nearest its limit over the corners that the row names, and the status is that of the sign-off run E2. The logic and flow rows run once and do not depend on the view.
 
-| row | limit | extracted, typical | extracted, worst | schematic, typical | schematic, worst | status |
-|---|---|---|---|---|---|---|
-| corner_k50 | 750 Hz to 1250 Hz | 990.4 Hz | 1101.5 Hz (fast) | 999.5 Hz | 1112.3 Hz (fast) | met |
-| tuning_ratio | at least 4.5 | 4.541 | typical only | 4.554 | typical only | met |
-| admittance_phase | at least 80° | 83.88° | 83.11° (slow) | 84.17° | 83.45° (slow) | met |
-| ceq_linearity | at most 10% | slow only | 0.012% (slow) | slow only | 0.012% (slow) | met |
-| offset_sigma | at most 20 mV | 10.67 mV | typical only | 11.14 mV | typical only | met |
-| step_settle | at most 2.5 ms | 1.231 ms | 1.355 ms (slow) | 1.221 ms | 1.346 ms (slow) | met |
-| step_overshoot | at most 10% | under 0.01% | 0.0016% (slow) | under 0.01% | 0.0015% (slow) | met |
-| power | at most 40 µW | 36.80 µW | typical only | 36.80 µW | typical only | met |
-| ceq_k50 | 450 pF to 550 pF | 511.8 pF | typical only | 508.1 pF | typical only | met |
-| ceq_k100 | 750 pF to 1250 pF | 1008.1 pF | 1100.3 pF (slow) | 1001.0 pF | 904.9 pF (fast) | met |
-| loop_margin | at least 60° | 91.61° | 91.59° (fast) | 91.57° | 91.55° (fast) | met |
-| cmfb_margin | at least 60° | 69.04° | 68.26° (fast) | 68.14° | 67.33° (fast) | met |
-| node_passivity | at least 1 µS | 3.576 µS | 3.541 µS (fast) | 3.564 µS | 3.532 µS (fast) | met |
-| startup | at most 2 ms | 0.554 ms | 0.621 ms (slow) | 0.379 ms | 0.620 ms (slow) | met |
-| model_agreement | at most 10% | not built | | | | open |
-| logic_bench, logic_reset | 0 | not built | | | | open |
-| flow_setup, flow_hold, flow_violations | 0 | not built | | | | open |
-| ceq_dc25 (own) | at most 10% | 0.43% | 1.04% (fast) | 0.43% | 1.04% (fast) | met |
-| ceq_dc60 (own) | at most 10% | 2.19% | 5.18% (fast) | 2.18% | 5.17% (fast) | met |
-| offset_k100 (own) | 3σ at most 25 mV | 59.5 mV | typical only | 67.4 mV | typical only | out of reach |
-| corner_k50_mismatch (own) | 750 Hz to 1250 Hz | 923.6 Hz to 1051.5 Hz | typical only | 926.9 Hz to 1053.1 Hz | typical only | met |
-| corner_k100_mismatch (own) | 375 Hz to 625 Hz | 443.4 Hz to 523.3 Hz | typical only | 454.2 Hz to 541.1 Hz | typical only | met |
-| conveyor_gain (own) | at least 0.75 | 0.826 | 0.823 (slow) | 0.826 | 0.823 (slow) | met |
-| conveyor_rx (own) | at most 330 kΩ | 282.0 kΩ | 298.4 kΩ (slow) | 282.0 kΩ | 298.5 kΩ (slow) | met |
-| startup_slow_vdd (own) | at most 2 ms | 1.475 ms | 1.613 ms (slow) | 1.469 ms | 1.614 ms (slow) | met |
-| code_before_core (own) | 0 | 0 | 0 | 0 | 0 | met |
-| ota2_margin (own) | at least 60° | 95.11° | 88.90° (fast) | 100.1° | 93.98° (fast) | met |
-| ota3_margin (own) | at least 60° | 83.09° | 82.45° (fast) | 84.10° | 83.40° (fast) | met |
-| vref_node (own) | at most 0.5 | 0.186 | 0.207 (fast) | 0.181 | 0.201 (fast) | met |
-| conveyor_margin (own) | at least 60° | 91.27° | 90.89° (fast) | 90.68° | 90.27° (fast) | met |
-| node_q (own) | at most 5 | 1.54 | 2.35 (fast) | 1.26 | 1.86 (fast) | met |
+| row | limit | extracted, typical | extracted, worst | schematic, typical | schematic, worst | model, typical | model, worst | status |
+|---|---|---|---|---|---|---|---|---|
+| corner_k50 | 750 Hz to 1250 Hz | 990.4 Hz | 1101.5 Hz (fast) | 999.5 Hz | 1112.3 Hz (fast) | 995.1 Hz | 1103.2 Hz (fast) | met |
+| tuning_ratio | at least 4.5, tt | 4.541 | typical only | 4.554 | typical only | 4.578 | typical only | met |
+| admittance_phase | at least 80° | 83.88° | 83.11° (slow) | 84.17° | 83.44° (slow) | 84.43° | 83.93° (slow) | met |
+| ceq_linearity | at most 10%, slow | slow only | 0.0125% (slow) | slow only | 0.0123% (slow) | slow only | 0.081% (slow) | met |
+| offset_sigma | σ at most 20 mV, tt | 10.67 mV | typical only | 11.14 mV | typical only |  |  | met |
+| step_settle | at most 2.5 ms | 1.231 ms | 1.355 ms (slow) | 1.221 ms | 1.346 ms (slow) |  |  | met |
+| step_overshoot | at most 10% | 0.00065% | 0.0016% (slow) | 0.00053% | 0.0015% (slow) |  |  | met |
+| power | at most 40 µW, tt | 36.8 µW | typical only | 36.8 µW | typical only |  |  | met |
+| ceq_k50 | 450 pF to 550 pF, tt | 511.8 pF | typical only | 508.1 pF | typical only | 511.4 pF | typical only | met |
+| ceq_k100 | 750 pF to 1250 pF | 1008.1 pF | 1100.3 pF (slow) | 1001.0 pF | 904.9 pF (fast) | 1007.8 pF | 1099.4 pF (slow) | met |
+| loop_margin | at least 60° | 91.61° | 91.59° (fast) | 91.57° | 91.55° (fast) |  |  | met |
+| cmfb_margin | at least 60° | 69.04° | 68.26° (fast) | 68.14° | 67.33° (fast) |  |  | met |
+| node_passivity | at least 1 µS | 3.576 µS | 3.541 µS (fast) | 3.564 µS | 3.532 µS (fast) |  |  | met |
+| startup | at most 2 ms | 0.554 ms | 0.621 ms (slow) | 0.379 ms | 0.62 ms (slow) |  |  | met |
+| model_agreement | at most 10% | 0.473% | 0.615% (slow) | 0.388% | 0.551% (slow) |  |  | met |
+| logic_bench | 0 | 0 | one run |  |  |  |  | met |
+| logic_reset | 0 | 0 | one run |  |  |  |  | met |
+| flow_setup | at least 0 ns | 76.83 ns | one run |  |  |  |  | met |
+| flow_hold | at least 0 ns | 0.309 ns | one run |  |  |  |  | met |
+| flow_violations | 0 | 0 | one run |  |  |  |  | met |
+| ceq_dc25 (own) | at most 10% | 0.432% | 1.043% (fast) | 0.431% | 1.041% (fast) |  |  | met |
+| ceq_dc60 (own) | at most 10% | 2.186% | 5.179% (fast) | 2.184% | 5.173% (fast) |  |  | met |
+| offset_k100 (own) | 3σ at most 25 mV, tt | 59.47 mV | typical only | 67.41 mV | typical only |  |  | out of reach |
+| corner_k50_mismatch (own) | 750 Hz to 1250 Hz, tt | 923.6 Hz to 1051.5 Hz | typical only | 926.9 Hz to 1053.1 Hz | typical only |  |  | met |
+| corner_k100_mismatch (own) | 375 Hz to 625 Hz, tt | 443.4 Hz to 523.3 Hz | typical only | 454.2 Hz to 541.1 Hz | typical only |  |  | met |
+| conveyor_gain (own) | at least 0.75 | 0.826 | 0.823 (slow) | 0.826 | 0.823 (slow) |  |  | met |
+| conveyor_rx (own) | at most 330 kΩ | 282.0 kΩ | 298.4 kΩ (slow) | 282.0 kΩ | 298.5 kΩ (slow) |  |  | met |
+| startup_slow_vdd (own) | at most 2 ms | 1.475 ms | 1.613 ms (slow) | 1.469 ms | 1.614 ms (slow) |  |  | met |
+| code_before_core (own) | 0 | 0 | 0 (tt) | 0 | 0 (tt) |  |  | met |
+| ota2_margin (own) | at least 60° | 95.11° | 88.9° (fast) | 100.1° | 93.98° (fast) |  |  | met |
+| ota3_margin (own) | at least 60° | 83.09° | 82.45° (fast) | 84.1° | 83.4° (fast) |  |  | met |
+| vref_node (own) | at most 0.5 | 0.186 | 0.207 (fast) | 0.181 | 0.201 (fast) |  |  | met |
+| conveyor_margin (own) | at least 60° | 91.27° | 90.89° (fast) | 90.68° | 90.27° (fast) |  |  | met |
+| node_q (own) | at most 5 | 1.543 | 2.354 (fast) | 1.263 | 1.857 (fast) |  |  | met |
+| model_alpha (own) | 1.9 to 2.1 | 1.943 | 1.938 (fast) | 1.943 | 1.938 (fast) |  |  | met |
 
 The core alone is signed off by signoff/core.toml (run K1, SIGNOFF PASS). Its DRC in the kit's KLayout deck has no error, its LVS matches, and its own rows hold: core_c_k50 of 235.0 pF to 282.8 pF against 200 pF to 333 pF over the three corners, and the least margins to LU.b (4.20 µm) and to the wide-line spacings on Metal1 to Metal5 and TopMetal2 (Metal5 at 0.00 µm, the rest at 0.06 µm or more).
 
-The stretch rows, admittance phase of 85° and offset sigma of 10 mV, are missed in both views. The own row offset_k100 is out of reach with this multiplier after three recorded attempts and stays printed as unmet. Every open row stands in signoff/pending with its reason.
+The stretch rows, admittance phase of 85° and offset sigma of 10 mV, are missed in both transistor views. The own row offset_k100 is out of reach with this multiplier after three recorded attempts and stays printed as unmet, the one row in signoff/pending. The four planted faults, two in circuits, one in the layout and one in demkap_ctrl, are each caught by the sign-off.
 
 ## 3 Tools
 
@@ -76,26 +80,28 @@ The project needs these tools on the machine.
 |---|---|
 | `signoff` | the project's sign-off, `signoff run signoff/demkap.toml` |
 | ngspice 45 with d_cosim and ivlng | every bench, and the co-simulation of demkap_ctrl |
-| Icarus Verilog 13 | demkap_ctrl for co-simulation |
+| Icarus Verilog 13 | demkap_ctrl for co-simulation, its reset test and cycle bench |
 | Yosys with read_slang | synthesis check of demkap_ctrl (`make rtl-synth`) |
 | IHP SG13G2 kit under $PDK_ROOT | device models, Magic's device generators and the KLayout layer colours |
 | Magic 8.3 | draws the core from layout/*.tcl (`make layout`) |
-| Python 3 with pytest, NumPy and the KLayout module | measurement scripts, the layout's resistor layers and rule margins, and their tests |
+| OpenVAF | compiles the Verilog-A model (`make model`, and the model and logic benches) |
+| OpenROAD with the OpenROAD flow scripts under $FLOW_HOME | the flow of demkap_ctrl (`make flow`, and the flow bench) |
+| Python 3 with pytest, NumPy, Matplotlib and the KLayout module | measurement scripts, the model bench, the layout's resistor layers and rule margins, the datasheet plots, and their tests |
 
-Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The present verdict is SIGNOFF OPEN for signoff/demkap.toml, since the rows and parts in signoff/pending are not met or not built, and SIGNOFF PASS for signoff/core.toml.
+Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The present verdict is SIGNOFF OPEN for signoff/demkap.toml, since the one row in signoff/pending is out of reach, and SIGNOFF PASS for signoff/core.toml.
 
 ## 4 Use
 
 These two commands do all the set-up on a fresh machine with the tools above.
 
 ```
-python3 -m pip install pytest numpy klayout
+python3 -m pip install pytest numpy klayout matplotlib
 make
 ```
 
-`make` builds the control logic and the core's layout. `make sim` is the main job. It runs the filter's benches at typical without mismatch samples and prints the corners, the tuning ratio, C_eq, the least phase, the nominal offset, the settling and the power, one `name = value` line each. `make test` is the test command that CI runs. It runs the pytest tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs `make sim` once before it.
+`make` builds the control logic, the core's layout and the model. `make sim` is the main job. It runs the filter's benches at typical without mismatch samples and prints the corners, the tuning ratio, C_eq, the least phase, the nominal offset, the settling and the power, one `name = value` line each. `make test` is the test command that CI runs. It runs the pytest tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs `make sim` once before it.
 
-`make layout` draws the core in Magic and writes build/layout/core.gds, and `make layout-png` remakes the committed picture doc/core_layout.png from it. Three records run outside CI. `make schematic-view` runs every row again with the core as schematic, for the datasheet's second view. `make offset-budget` runs the offset bench of the schematic view over the 30 seeds with mismatch in one block at a time and writes doc/offset_budget.md, in about 25 minutes on 8 cores. `make crossings` runs each block's shortest bench once at seven crossings of the specification's ranges and writes doc/crossings.md, in about 6 minutes.
+`make layout` draws the core in Magic and writes build/layout/core.gds, and `make layout-png` remakes the committed picture doc/core_layout.png from it. `make logic` runs the logic bench of demkap_ctrl alone, and `make flow` its OpenROAD flow, in about 2 minutes. `make plots` remakes the datasheet's plots under doc/ from the run folders of the last `make signoff`. Four records run outside CI. `make model-sweeps` runs the model bench at the three corners and at seven temperatures and the model over codes and drive, and writes doc/model_sweeps.md, in about 5 minutes. `make schematic-view` runs every row again with the core as schematic, for the datasheet's second view. `make offset-budget` runs the offset bench of the schematic view over the 30 seeds with mismatch in one block at a time and writes doc/offset_budget.md, in about 25 minutes on 8 cores. `make crossings` runs each block's shortest bench once at seven crossings of the specification's ranges and writes doc/crossings.md, in about 6 minutes.
 
 ## 5 Contents
 
@@ -106,9 +112,12 @@ The folders hold the parts below.
 | spice/ | one block a file, the leaves, the drawn core, the multiplier and demkap |
 | layout/ | Magic Tcl scripts of the core's blocks and its assembly, the GDS resistor step, the rule-margin script and the layout picture |
 | rtl/ | demkap_ctrl, the select-code sequencer |
+| tb/ | the logic bench of demkap_ctrl, its Icarus benches and its co-simulation deck |
+| flow/ | the OpenROAD flow configuration, constraints and script of demkap_ctrl |
+| model/ | the Verilog-A model, its characterisation bench and its long records |
 | benches/ | ngspice decks and their shared fixtures |
 | measure/ | figure arithmetic run as bench post scripts |
-| mk/ | make fragments and the scripts that they run |
-| tests/ | pytest tests of measure/, layout/ and mk/ scripts, with their cases, and faults/ with the planted faults |
-| signoff/ | the sign-off configurations (the filter on the extracted core, and the core alone), the locked limits, the pending list, the shared filter part, the schematic view and the crossings configuration |
-| doc/ | datasheet, design review, failure notes, offset budget and crossings |
+| mk/ | make fragments and the scripts that they run, the plot script among them |
+| tests/ | pytest tests of measure/, layout/, mk/, tb/ and flow/ scripts, with their cases, and faults/ with the planted faults |
+| signoff/ | the sign-off configurations (the filter on the extracted core, and the core alone), the locked limits, the pending list, the shared filter and control parts, the schematic view and the crossings configuration |
+| doc/ | datasheet with its plots, design review, failure notes, offset budget, crossings and model records |

@@ -14,6 +14,8 @@ A series R_d and C_d damper across the outputs, 50 kΩ of rppd and 8 pF of cap_c
 
 The untrimmed output offset is the DC error current at vz times β/G_m. The conveyor's Z mirrors carry rhigh at their sources, which sets their matching without large gates, and the VCVS and the transconductor are linear over the offset that remains, so the corner stays in its window for every mismatch sample.
 
+The design comes with a Verilog-A model of the whole filter, whose parameters the model bench characterises from the blocks at each corner (section 9), and with demkap_ctrl, the SystemVerilog block in the 1.2 V core that sequences the select code and goes through the kit's OpenROAD flow (section 10).
+
 ## 2 Ports
 
 The top cell demkap has the ports below.
@@ -127,62 +129,196 @@ The benches drive the inputs from 50 kΩ a side with 1 µs edges, and load the o
 
 ## 7 Results
 
-Every figure in this section comes from one of two whole runs on commit fef857f's circuits and layout. Run E1 is `signoff run signoff/demkap.toml`, the sign-off itself, with the core as its extracted netlist and every other block as schematic, and its verdict was SIGNOFF OPEN. Run V1 is `make schematic-view`, the same rows with the core as schematic, and its verdict was SIGNOFF FAIL, because that configuration does not read signoff/pending. The rows that it failed are exactly those on the pending list. The schematics carry junction areas, the blocks outside the core carry estimated wire loads, and the core's schematic carries none, since LVS refuses them in a drawn cell. signoff marks E1's rows as met on the schematic because the blocks outside the core stay schematic, and its notes list those blocks, which never include the core.
+Every figure in this section comes from one of three runs. Run E2 is `signoff run signoff/demkap.toml` on commit 2d43d17, the sign-off itself, with the core as its extracted netlist and every other block as schematic, and its verdict was SIGNOFF OPEN. Run V2 is `make schematic-view` on commit 4b59dd4, whose circuits and layout are those of 2d43d17, with the core as schematic, and its verdict was SIGNOFF FAIL, because that configuration does not read signoff/pending. The one row that it failed, offset_k100, is the one on the pending list. Run M1 is `make model-sweeps` with the circuits of 2d43d17, which runs the Verilog-A model with the parameters that the model bench characterised at each corner (section 9). The schematics carry junction areas, the blocks outside the core carry estimated wire loads, and the core's schematic carries none, since LVS refuses them in a drawn cell. signoff marks E2's rows as met on the schematic because the blocks outside the core stay schematic, and its notes list those blocks, which never include the core.
 
-The table below gives each row of the specification at the three corners, where the row names them, for the extracted core (E1) and the schematic core (V1).
+The table below gives every row of the specification and every own row in each view. The typical column is the tt figure. The min and max columns give the least and the greatest figure over the corners that the row names, with the corner, and over the 30 seeds for the mismatch rows. The logic and flow rows run once and do not depend on the view, so they are given for E2 alone. The model answers six rows, and the others are not modelled.
 
-| row | limit | E1 tt | E1 slow | E1 fast | V1 tt | V1 slow | V1 fast |
-|---|---|---|---|---|---|---|---|
-| corner_k50 | 750 Hz to 1250 Hz | 990.4 Hz | 899.1 Hz | 1101.5 Hz | 999.5 Hz | 906.0 Hz | 1112.3 Hz |
-| tuning_ratio | at least 4.5 | 4.541 | | | 4.554 | | |
-| admittance_phase | at least 80° | 83.88° | 83.11° | 84.59° | 84.17° | 83.44° | 84.85° |
-| ceq_linearity | at most 10% | | 0.012% | | | 0.012% | |
-| offset_sigma | at most 20 mV | 10.67 mV | | | 11.14 mV | | |
-| step_settle | at most 2.5 ms | 1.231 ms | 1.355 ms | 1.116 ms | 1.221 ms | 1.346 ms | 1.106 ms |
-| step_overshoot | at most 10% | under 0.01% | under 0.01% | under 0.01% | under 0.01% | under 0.01% | under 0.01% |
-| power | at most 40 µW | 36.80 µW | | | 36.80 µW | | |
-| ceq_k50 | 450 pF to 550 pF | 511.8 pF | | | 508.1 pF | | |
-| ceq_k100 | 750 pF to 1250 pF | 1008.1 pF | 1100.3 pF | 912.2 pF | 1001.0 pF | 1093.2 pF | 904.9 pF |
-| loop_margin | at least 60° | 91.61° | 91.64° | 91.59° | 91.57° | 91.59° | 91.55° |
-| cmfb_margin | at least 60° | 69.04° | 69.61° | 68.26° | 68.14° | 68.72° | 67.33° |
-| node_passivity | at least 1 µS | 3.576 µS | 3.609 µS | 3.541 µS | 3.564 µS | 3.594 µS | 3.532 µS |
-| startup | at most 2 ms | 0.554 ms | 0.621 ms | 0.523 ms | 0.379 ms | 0.621 ms | 0.253 ms |
+| row | limit | run | min | typical | max |
+|---|---|---|---|---|---|
+| corner_k50 | 750 Hz to 1250 Hz | E2 | 899.1 Hz (slow) | 990.4 Hz | 1101.5 Hz (fast) |
+| corner_k50 | 750 Hz to 1250 Hz | V2 | 906.0 Hz (slow) | 999.5 Hz | 1112.3 Hz (fast) |
+| corner_k50 | 750 Hz to 1250 Hz | M1 | 904.6 Hz (slow) | 995.1 Hz | 1103.2 Hz (fast) |
+| tuning_ratio | at least 4.5, tt | E2 |  | 4.541 |  |
+| tuning_ratio | at least 4.5, tt | V2 |  | 4.554 |  |
+| tuning_ratio | at least 4.5, tt | M1 |  | 4.578 |  |
+| admittance_phase | at least 80° | E2 | 83.11° (slow) | 83.88° | 84.59° (fast) |
+| admittance_phase | at least 80° | V2 | 83.44° (slow) | 84.17° | 84.85° (fast) |
+| admittance_phase | at least 80° | M1 | 83.93° (slow) | 84.43° | 84.92° (fast) |
+| ceq_linearity | at most 10%, slow | E2 | 0.0125% (slow) |  | 0.0125% (slow) |
+| ceq_linearity | at most 10%, slow | V2 | 0.0123% (slow) |  | 0.0123% (slow) |
+| ceq_linearity | at most 10%, slow | M1 | 0.081% (slow) |  | 0.081% (slow) |
+| offset_sigma | σ at most 20 mV, tt | E2 |  | 10.67 mV |  |
+| offset_sigma | σ at most 20 mV, tt | V2 |  | 11.14 mV |  |
+| step_settle | at most 2.5 ms | E2 | 1.116 ms (fast) | 1.231 ms | 1.355 ms (slow) |
+| step_settle | at most 2.5 ms | V2 | 1.106 ms (fast) | 1.221 ms | 1.346 ms (slow) |
+| step_overshoot | at most 10% | E2 | 0.00019% (fast) | 0.00065% | 0.0016% (slow) |
+| step_overshoot | at most 10% | V2 | 0.00024% (fast) | 0.00053% | 0.0015% (slow) |
+| power | at most 40 µW, tt | E2 |  | 36.8 µW |  |
+| power | at most 40 µW, tt | V2 |  | 36.8 µW |  |
+| ceq_k50 | 450 pF to 550 pF, tt | E2 |  | 511.8 pF |  |
+| ceq_k50 | 450 pF to 550 pF, tt | V2 |  | 508.1 pF |  |
+| ceq_k50 | 450 pF to 550 pF, tt | M1 |  | 511.4 pF |  |
+| ceq_k100 | 750 pF to 1250 pF | E2 | 912.2 pF (fast) | 1008.1 pF | 1100.3 pF (slow) |
+| ceq_k100 | 750 pF to 1250 pF | V2 | 904.9 pF (fast) | 1001.0 pF | 1093.2 pF (slow) |
+| ceq_k100 | 750 pF to 1250 pF | M1 | 912.1 pF (fast) | 1007.8 pF | 1099.4 pF (slow) |
+| loop_margin | at least 60° | E2 | 91.59° (fast) | 91.61° | 91.64° (slow) |
+| loop_margin | at least 60° | V2 | 91.55° (fast) | 91.57° | 91.59° (slow) |
+| cmfb_margin | at least 60° | E2 | 68.26° (fast) | 69.04° | 69.61° (slow) |
+| cmfb_margin | at least 60° | V2 | 67.33° (fast) | 68.14° | 68.72° (slow) |
+| node_passivity | at least 1 µS | E2 | 3.541 µS (fast) | 3.576 µS | 3.609 µS (slow) |
+| node_passivity | at least 1 µS | V2 | 3.532 µS (fast) | 3.564 µS | 3.594 µS (slow) |
+| startup | at most 2 ms | E2 | 0.523 ms (fast) | 0.554 ms | 0.621 ms (slow) |
+| startup | at most 2 ms | V2 | 0.253 ms (fast) | 0.379 ms | 0.62 ms (slow) |
+| model_agreement | at most 10% | E2 | 0.156% (fast) | 0.473% | 0.615% (slow) |
+| model_agreement | at most 10% | V2 | 0.142% (fast) | 0.388% | 0.551% (slow) |
+| logic_bench | 0 | E2 |  | 0 |  |
+| logic_reset | 0 | E2 |  | 0 |  |
+| flow_setup | at least 0 ns | E2 |  | 76.83 ns |  |
+| flow_hold | at least 0 ns | E2 |  | 0.309 ns |  |
+| flow_violations | 0 | E2 |  | 0 |  |
+| ceq_dc25 | at most 10% | E2 | 0.192% (slow) | 0.432% | 1.043% (fast) |
+| ceq_dc25 | at most 10% | V2 | 0.192% (slow) | 0.431% | 1.041% (fast) |
+| ceq_dc60 | at most 10% | E2 | 1.061% (slow) | 2.186% | 5.179% (fast) |
+| ceq_dc60 | at most 10% | V2 | 1.06% (slow) | 2.184% | 5.173% (fast) |
+| offset_k100 | 3σ at most 25 mV, tt | E2 |  | 59.47 mV (3σ bound) |  |
+| offset_k100 | 3σ at most 25 mV, tt | V2 |  | 67.41 mV (3σ bound) |  |
+| corner_k50_mismatch | 750 Hz to 1250 Hz, tt | E2 | 923.6 Hz |  | 1051.5 Hz |
+| corner_k50_mismatch | 750 Hz to 1250 Hz, tt | V2 | 926.9 Hz |  | 1053.1 Hz |
+| corner_k100_mismatch | 375 Hz to 625 Hz, tt | E2 | 443.4 Hz |  | 523.3 Hz |
+| corner_k100_mismatch | 375 Hz to 625 Hz, tt | V2 | 454.2 Hz |  | 541.1 Hz |
+| conveyor_gain | at least 0.75 | E2 | 0.823 (slow) | 0.826 | 0.827 (fast) |
+| conveyor_gain | at least 0.75 | V2 | 0.823 (slow) | 0.826 | 0.827 (fast) |
+| conveyor_rx | at most 330 kΩ | E2 | 266.9 kΩ (fast) | 282.0 kΩ | 298.4 kΩ (slow) |
+| conveyor_rx | at most 330 kΩ | V2 | 266.9 kΩ (fast) | 282.0 kΩ | 298.5 kΩ (slow) |
+| startup_slow_vdd | at most 2 ms | E2 | 1.475 ms (tt) | 1.475 ms | 1.613 ms (slow) |
+| startup_slow_vdd | at most 2 ms | V2 | 1.469 ms (tt) | 1.469 ms | 1.614 ms (slow) |
+| code_before_core | 0 | E2 | 0 (fast) | 0 | 0 (tt) |
+| code_before_core | 0 | V2 | 0 (fast) | 0 | 0 (tt) |
+| ota2_margin | at least 60° | E2 | 88.9° (fast) | 95.11° | 99.89° (slow) |
+| ota2_margin | at least 60° | V2 | 93.98° (fast) | 100.1° | 105.2° (slow) |
+| ota3_margin | at least 60° | E2 | 82.45° (fast) | 83.09° | 83.77° (slow) |
+| ota3_margin | at least 60° | V2 | 83.4° (fast) | 84.1° | 84.84° (slow) |
+| vref_node | at most 0.5 | E2 | 0.17 (slow) | 0.186 | 0.207 (fast) |
+| vref_node | at most 0.5 | V2 | 0.164 (slow) | 0.181 | 0.201 (fast) |
+| conveyor_margin | at least 60° | E2 | 90.89° (fast) | 91.27° | 91.73° (slow) |
+| conveyor_margin | at least 60° | V2 | 90.27° (fast) | 90.68° | 91.17° (slow) |
+| node_q | at most 5 | E2 | 1.106 (slow) | 1.543 | 2.354 (fast) |
+| node_q | at most 5 | V2 | 1.263 (tt) | 1.263 | 1.857 (fast) |
+| model_alpha | 1.9 to 2.1 | E2 | 1.938 (fast) | 1.943 | 1.943 (slow) |
+| model_alpha | 1.9 to 2.1 | V2 | 1.938 (fast) | 1.943 | 1.943 (slow) |
 
-The stretch rows are missed in both views: the least phase is 83.11° (E1) and 83.44° (V1) at slow against 85°, and the offset sigma is 10.67 mV (E1) and 11.14 mV (V1) against 10 mV. The two views draw different mismatch samples, because their device lists differ.
+Every row except offset_k100 is met in E2 and V2. The stretch rows are missed in both views: the least phase is 83.11° (E2) and 83.44° (V2) at slow against 85°, and the offset sigma is 10.67 mV (E2) and 11.14 mV (V2) against 10 mV. The two views draw different mismatch samples, because their device lists differ. The tuning ratio meets its row with a thin margin, 4.541 against 4.5 in E2.
 
-The project's own rows, which answer the design reviews, are given below from the same two runs. The mismatch rows hold every one of the 30 seeds at typical.
+The four planted faults of run E2 were each caught by the row that they name. A second copy of the OTA3 bias branch doubled the corner at k = 50 and failed corner_k50. OTA2 left without its ldeg override took α to 1.17, failed ceq_k50 and, as a second entry, the model's α in model_alpha. The clamp's upper bound set to 11 in demkap_ctrl failed logic_bench. The fault in the layout, OTA4's outputs crossed, is caught by LVS in signoff/core.toml (section 5). The power at typical is 11.151 µA from vdd and 0.27 pA from vddc, and the feedback stage draws its 10.0 µA from a supply of its own and is not counted.
 
-| row | limit | E1 tt | E1 slow | E1 fast | V1 tt | V1 slow | V1 fast |
-|---|---|---|---|---|---|---|---|
-| ceq_dc25 | at most 10% | 0.43% | 0.19% | 1.04% | 0.43% | 0.19% | 1.04% |
-| ceq_dc60 | at most 10% | 2.19% | 1.06% | 5.18% | 2.18% | 1.06% | 5.17% |
-| offset_k100 | 3σ at most 25 mV | 59.5 mV (missed, out of reach) | | | 67.4 mV (missed) | | |
-| corner_k50_mismatch | 750 Hz to 1250 Hz | 923.6 Hz to 1051.5 Hz | | | 926.9 Hz to 1053.1 Hz | | |
-| corner_k100_mismatch | 375 Hz to 625 Hz | 443.4 Hz to 523.3 Hz | | | 454.2 Hz to 541.1 Hz | | |
-| conveyor_gain | at least 0.75 | 0.826 | 0.823 | 0.827 | 0.826 | 0.823 | 0.827 |
-| conveyor_rx | at most 330 kΩ | 282.0 kΩ | 298.4 kΩ | 266.9 kΩ | 282.0 kΩ | 298.5 kΩ | 266.9 kΩ |
-| startup_slow_vdd | at most 2 ms | 1.475 ms | 1.613 ms | 1.528 ms | 1.469 ms | 1.614 ms | 1.522 ms |
-| code_before_core | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| ota2_margin | at least 60° | 95.11° | 99.89° | 88.90° | 100.1° | 105.2° | 93.98° |
-| ota3_margin | at least 60° | 83.09° | 83.77° | 82.45° | 84.10° | 84.84° | 83.40° |
-| vref_node | at most 0.5 | 0.186 | 0.170 | 0.207 | 0.181 | 0.164 | 0.201 |
-| conveyor_margin | at least 60° | 91.27° | 91.73° | 90.89° | 90.68° | 91.17° | 90.27° |
-| node_q | at most 5 | 1.54 | 1.11 | 2.35 | 1.26 | 1.28 | 1.86 |
+Run E2 took 6 min 37 s of wall time on an 8-core machine, while run M1 shared it, and run V2 about 5 min. The sign-off's faults took 48 s of it.
 
-The planted fault of run E1, a second copy of the OTA3 bias branch, doubled the corner at k = 50 and was caught by corner_k50. The power at typical is 11.151 µA from vdd and 0.27 pA from vddc, and the feedback stage draws its 10.0 µA from a supply of its own and is not counted.
+## 8 Curves
 
-Run E1 took 4 min 57 s of wall time on an 8-core machine, with 32 min 55 s of user CPU time, and run V1 took 3 min 32 s. CI on a clean clone with an empty HOME, `.ci/run`, which builds the layout and runs `make sim` and then `make test` with both sign-off configurations, took 5 min 46 s of wall time on the same machine against the specification's aim of 30 minutes, and its table of values equalled run E1's.
+The plots below are generated by mk/plots.py through `make plots` from the run folders of run E2, with Matplotlib. The model's curves come from running the model again with the parameter cards that E2's model bench wrote at each corner.
 
-## 8 Stability
+The corner against the select code at the three corners is shown below. The lines are the model, and the points are the transistor filter of the fc bench at codes 2, 5 and 10.
+
+![corner against code](fc_code.png)
+
+The multiplier's admittance at tt is shown below at k = 50 and k = 100, from the admittance bench for the transistors and from the model driven at its terminals with the transconductor off. The shaded band, 300 Hz to 3 kHz, is where admittance_phase applies, and the grey line is its 80° limit.
+
+![admittance](admittance.png)
+
+The differential output after the 20 mV input step at k = 100 is shown below at the three corners, each from its nominal output offset.
+
+![step response](step.png)
+
+The output offset at tt over the 30 mismatch seeds is shown below at k = 50 and k = 100.
+
+![offset over the seeds](offset.png)
+
+## 9 Model
+
+model/demkap.va is a Verilog-A model of the whole filter, module demkap_model with the ports inp, inn, outp, outn, k3 to k0 and vss, compiled by OpenVAF with `make model`. It is continuous-time only, since OpenVAF compiles cross, timer, transition, idtmod and absdelay into wrong results, so it decodes the select pins with a smooth threshold. Voltages inside the multiplier are deviations from vref. Its equations follow the blocks as the table below gives them.
+
+| block | model | parameters |
+|---|---|---|
+| transconductor | i = G_s·V_s·tanh(v_in/V_s) − G_f·V_f·tanh(v_out/V_f) into outp and out of outn, and an output conductance | gm_in, vl_in, gm_fb, vl_fb, g_out |
+| output common mode | a conductance that pulls the outputs' common mode to the inputs' | g_cm |
+| VCVS | v_y = V_2·atanh(α·(V_1/V_2)·tanh(v_t/V_1)), OTA2 inverting OTA1's tanh | alpha, vl1, vl2 |
+| conveyor and C_L | X follows a_X·v_y through r_x onto C_L, so i_CL = (a_X·v_y − v_x)/r_x | ax, rx, cl |
+| Z output | i_CL and the Z offset current into vz | i_zos |
+| vz node | OTA3 as I_3·tanh(v_z/V_3) with I_3 = V_3/r_z, and a series R_e and C_e that give the characterised pole and zero at the code | rz, vl3, fp and fz at codes 2, 5 and 10 |
+| CCCS | β·I_3·tanh(v_z/V_3) drawn out of outp into outn | beta at codes 2, 5 and 10 |
+| output network | the multiplier's leakage across the outputs, and the damper's R_d in series with C_d | g_par, rd, cd |
+
+β, the pole and the zero follow the code by linear interpolation between the characterised codes, and β is zero at code 0.
+
+The model bench, model/characterise.py, is the command bench model of the sign-off. At each corner it simulates the blocks from the sign-off netlist through the corner's header, each at its real bias from the bias tree. The transconductor's pairs are swept with the outputs held. OTA1, OTA2 and OTA3 are swept alone for their linear ranges, and the VCVS closed for α. The core is run with vy driven and vz held for a_X, r_x, C_L, the leakage and the damper, and with a current injected at vz at codes 2, 5 and 10 for r_z, the pole and zero and β. It then runs the transistor filter and the model in the fc bench's fixture at k = 50 and prints the difference of their corners as model.fc_error_pct, beside every parameter. It shares no result with another bench and writes no cache. The table below gives the parameters of run E2.
+
+| parameter | tt | slow | fast |
+|---|---|---|---|
+| G_s and G_f | 3.292 µS | 3.265 µS | 3.313 µS |
+| V_s and V_f | 102.2 mV | 93.5 mV | 116.5 mV |
+| transconductor output conductance | 8.37 nS | 8.27 nS | 8.56 nS |
+| α | 1.943 | 1.943 | 1.938 |
+| V_1, V_2 | 358.8 mV, 357.0 mV | 414.8 mV, 412.5 mV | 303.5 mV, 301.4 mV |
+| a_X | 0.8256 | 0.8228 | 0.8272 |
+| r_x | 282.4 kΩ | 297.0 kΩ | 268.4 kΩ |
+| C_L | 10.09 pF | 11.09 pF | 9.11 pF |
+| Z offset current at vz | −204 pA | −133 pA | −530 pA |
+| r_z, V_3 | 2.680 MΩ, 67.1 mV | 2.699 MΩ, 61.3 mV | 2.661 MΩ, 76.5 mV |
+| β at codes 2, 5 and 10 | 12.51, 31.13, 61.83 | 12.47, 31.02, 61.62 | 12.56, 31.25, 62.04 |
+| vz pole at codes 2, 5 and 10 | 83.1, 66.7, 50.9 kHz | 81.3, 65.6, 50.0 kHz | 85.8, 68.6, 52.2 kHz |
+| vz zero at codes 2, 5 and 10 | 6.82, 3.73, 2.07 MHz | 5.06, 2.90, 1.63 MHz | 11.0, 5.54, 2.98 MHz |
+| multiplier leakage | 5.65 nS | 5.67 nS | 5.62 nS |
+| R_d, C_d | 48.7 kΩ, 7.84 pF | 53.4 kΩ, 8.52 pF | 44.1 kΩ, 7.13 pF |
+| corner at k = 50, transistors | 990.4 Hz | 899.1 Hz | 1101.5 Hz |
+| corner at k = 50, model | 995.1 Hz | 904.6 Hz | 1103.2 Hz |
+| model_agreement, at most 10% | 0.47% | 0.62% | 0.16% |
+
+The model leaves out what does not move the corner. The vz node is not one pole and one zero: OTA3's output rolls off and OTA4's gates add direct capacitance, so the fitted zeros sit two to five times above the R_e·C_e values and move with the fit band, while the poles hold within about 5%. β is real in the model, and carries about 1.2° more phase than the Z current at 10 kHz in the transistors. The multi-tanh transconductor is flatter than a tanh, 0.971 of linear at 50 mV against the model's 0.926. The VCVS's own offset, vy 24 mV above vref at tt with the terminals together, is left out. The model's C_eq therefore curves more with drive than the transistors' does, 0.081% against 0.012% from 5 mV to 15 mV at slow.
+
+Records too long for CI run on the model. `make model-sweeps` writes doc/model_sweeps.md, run M1, with the model's rows at the three corners, the model and the transistors at k = 50 from 0 °C to 70 °C at typical, the model's corner at every code from 2 to 10 over that range, and its C_eq at k = 50 against a 1 kHz drive from 1 mV to 50 mV. Over temperature the difference between model and transistors stays at 0.53% or less, the corner at code 5 moves 0.6% from 0 °C to 70 °C, and C_eq rises 1.4% from 1 mV to 50 mV of drive.
+
+## 10 Control logic
+
+demkap_ctrl, rtl/demkap_ctrl.sv, passes analog_ready through a two-stage synchroniser, holds code 0 for 512 cycles of synchronised ready, and then drives the stored code. k_load stores k_code clamped to 2 to 10 and sets k_clamped when it clamps, and a load during the hold is applied at its end. The command bench logic, tb/logic.py, builds the logic, its two Icarus benches and the model from the sources, and runs three parts.
+
+1. The reset test, tb/demkap_ctrl_reset_tb.sv, holds reset from time 0 with every input unknown and samples k and k_clamped 1160 times through reset, release, a whole hold with loads and a second reset between clock edges. Any x or z bit counts in logic.unknown_outputs.
+2. The cycle bench, tb/demkap_ctrl_tb.sv, checks the hold at exactly 514 clock edges, the clamp of all 16 codes, ready falling mid-hold, a load during the hold, a reset mid-hold, and that reset clears k without a clock edge.
+3. The co-simulation, tb/logic_cosim.sp, runs demkap_ctrl in Icarus under d_cosim around the Verilog-A model through OpenVAF, with the four level shifters from the sign-off netlist on the select pins, for 280 µs. C_eq is read from the model's terminals as the current that a slow differential ramp draws, with the inputs on the same ramp so that the transconductor cancels. Each check compares the code at the pins, the shifted code and C_eq with the model's own a_X·α·β·C_L at that code.
+
+The checks of the co-simulation are listed below. In run E2 each passed, and logic.failures and logic.unknown_outputs were 0.
+
+| check | what it shows |
+|---|---|
+| reset_state, reset_at_once | code 0 and C_eq near zero in reset, and at once when reset falls between clock edges |
+| hold_length | code 0 until 51.2 µs after the synchronised rise of ready, then code 5 and C_eq at k = 50, the edge within 20 ns |
+| clamp_low_code0, clamp_low_code1 | k_code 0 and 1 load code 2 with k_clamped high |
+| clamp_high_code11, clamp_high_code15 | k_code 11 and 15 load code 10 with k_clamped high |
+| no_clamp_code2, no_clamp_code10 | codes 2 and 10 load as they are with k_clamped low |
+| load_after_hold | a load after the hold reaches the pins, and C_eq follows |
+| ready_fall, ready_fall_mid_hold | a fall of ready drives code 0 once it has passed the synchroniser, and a fall mid-hold starts the hold again from the next rise |
+| load_during_hold | a load during the hold is applied at its end |
+| reset_mid_hold | a reset mid-hold drives code 0, restores the stored code 5, and the hold starts again after release |
+
+The command bench flow, flow/run_flow.py, runs the kit's stock OpenROAD flow on demkap_ctrl from synthesis through finish with flow/config.mk and flow/constraint.sdc, then times the routed block at the kit's slow and fast Liberty corners with find_timing_paths. The SDC sets a 100 ns clock, port delays of at most 20% of the period, 5% early and late derates, and a load on each output of one level shifter input, 21.6 fF, which the script takes from the level shifter's gates in the sign-off netlist. The flow repairs hold to 0.3 ns. The table below gives run E2.
+
+| figure | slow, 1.08 V, 125 °C | fast, 1.32 V, −40 °C | row |
+|---|---|---|---|
+| worst setup slack, recovery included | 76.83 ns | 78.68 ns | flow_setup, at least 0 |
+| worst hold slack, removal included | 0.736 ns | 0.309 ns | flow_hold, at least 0 |
+| violations after detailed routing | 0 | | flow_violations, 0 |
+
+The routed block holds 159 cells, 21 of them flip-flops and 60 hold-repair buffers, in 2616 µm² of cells on a die of 14 593 µm².
+
+## 11 Stability
 
 Each feedback amplifier's loop gain is measured at the three corners. The filter loop and the CMFB loop are broken in demkap_open, and OTA2's unity feedback at vy and OTA3's at vz are broken in multiplier_open, where a voltage and a current are injected together at the feedback gate. While those two loops are measured the terminals and vref are held at AC ground, and the vref node is judged apart by its loop gain against the bias tree. The conveyor holds no loop of its own, since nothing returns from X to B, A or H, so its X node is judged with C_L by the margin of Y_x/Y_CL. No block biases itself, since every tail and diode is fed from the PTAT reference. A one-off deck, run during the design on an intermediate version of the circuits and not kept in the project, held the reference at zero and drew 2.8 nA, 1.6 nA and 7.1 nA from vdd at tt, slow and fast, against 7 µA to 9 µA with the reference.
 
-## 9 Offset budget and crossings
+## 12 Offset budget and crossings
 
 The offset budget by block is generated by `make offset-budget` (run B1 on commit 9fe4aa7, on the schematic before the core was drawn, and not run again since). It gives the conveyor's Z mirrors 7.3 mV, OTA3 6.7 mV, OTA4 4.2 mV and the transconductor 1.8 mV at k = 50, against 10.9 mV for all blocks together, and the systematic offset is 1.9 mV.
 
 The crossings of the specification's ranges are run outside CI by `make crossings` (run C2 on commit fef857f's circuits, with the extracted core), which runs each block's shortest bench once at seven crossings beside the three corners. Every bench gave every figure at every crossing, and every row held at every crossing except ceq_k50, which the specification states at typical alone. It spans 457.0 pF to 565.4 pF over the crossings, because C_eq follows C_L and so the ±10% of cap_cmim at the wcs and bcs corners. The start-up benches run their logic outputs with a 1 µs delay and 1 µs code edges, because shorter ones made ngspice back up past the co-simulated logic at some crossings. Run C1 of the same target, on the schematic before the core was drawn, had given the same outcome.
 
-## 10 Open items
+## 13 Open items
 
-The parts not built yet stand in signoff/pending with their reasons: the Verilog-A model, the logic bench and flow of demkap_ctrl, and two of the planted faults, the circuit fault that moves a figure of the model and the fault in demkap_ctrl. The own row offset_k100 is out of reach with this multiplier after three recorded attempts, and stays printed as unmet with its best figure.
+signoff/pending holds one row. The own row offset_k100 is out of reach with this multiplier after three recorded attempts, and stays printed as unmet with its best figure, 59.5 mV in run E2.
