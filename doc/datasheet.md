@@ -209,9 +209,9 @@ The table below gives every row of the specification and every own row in each v
 
 Every row except offset_k100 is met in E2 and V2. The stretch rows are missed in both views: the least phase is 83.11° (E2) and 83.44° (V2) at slow against 85°, and the offset sigma is 10.67 mV (E2) and 11.14 mV (V2) against 10 mV. The two views draw different mismatch samples, because their device lists differ. The tuning ratio meets its row with a thin margin, 4.541 against 4.5 in E2.
 
-The four planted faults of run E2 were each caught by the row that they name. A second copy of the OTA3 bias branch doubled the corner at k = 50 and failed corner_k50. OTA2 left without its ldeg override took α to 1.17, failed ceq_k50 and, as a second entry, the model's α in model_alpha. The clamp's upper bound set to 11 in demkap_ctrl failed logic_bench. The fault in the layout, OTA4's outputs crossed, is caught by LVS in signoff/core.toml (section 5). The power at typical is 11.151 µA from vdd and 0.27 pA from vddc, and the feedback stage draws its 10.0 µA from a supply of its own and is not counted.
+The four planted faults of run E2 were each caught by the row that they name. A second copy of the OTA3 bias branch took the corner at k = 50 to 1709 Hz to 2104 Hz and failed corner_k50. OTA2 left without its ldeg override failed ceq_k50 with 310.1 pF, and as a second entry the model's α in model_alpha, which read 1.127 to 1.227 over the corners. The clamp's upper bound set to 11 in demkap_ctrl failed logic_bench with 3 failed checks. The fault in the layout, OTA4's outputs crossed, is caught by LVS in signoff/core.toml (section 5). The power at typical is 11.151 µA from vdd and 0.27 pA from vddc, and the feedback stage draws its 10.0 µA from a supply of its own and is not counted.
 
-Run E2 took 6 min 37 s of wall time on an 8-core machine, while run M1 shared it, and run V2 about 5 min. The sign-off's faults took 48 s of it.
+Run E2 took 6 min 37 s of wall time on an 8-core machine, while run M1 shared it, and run V2 about 5 min. The sign-off's faults took 48 s of it. CI on a clean clone of commit 62c21e9 with an empty HOME, `.ci/run`, which builds the logic, the layout and the model and runs `make sim` and then `make test` with both sign-off configurations, took 7 min 52 s of wall time on the same machine against the specification's aim of 30 minutes, and its table of values equalled run E2's.
 
 ## 8 Curves
 
