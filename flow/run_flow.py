@@ -39,9 +39,10 @@ DERATES = {"early": 0.95, "late": 1.05}
 ROUTE_KEY = "detailedroute__route__drc_errors"
 
 # output load: one level shifter input and its route
-# 4.65 fF/um2 is 3.9 eps0 over the hv oxide's toxo of 7.4256 nm in the
-# kit's sg13g2_moshv_parm.lib. Overlap is left out, the route covers it.
-GATE_FF_PER_UM2 = 4.65
+# 3.9 eps0 over toxo in the kit's sg13g2_moshv_parm.lib, 7.4256 nm for the
+# hv nmos and 6.945 nm for the hv pmos. Overlap is left out, the route
+# covers it.
+GATE_FF_PER_UM2 = {"sg13_hv_nmos": 4.65, "sg13_hv_pmos": 4.97}
 ROUTE_FF = 10.0
 SHIFTER = "level_shifter"
 
@@ -164,8 +165,8 @@ def check_derates(text):
 def shifter_load_ff(netlist):
     """Load in fF of one level shifter input, from its gates in a netlist.
 
-    Sums W x L of every hv MOS in the level_shifter subcircuit whose gate
-    is the subcircuit's first port. A missing subcircuit or gate fails.
+    Sums W x L times the oxide capacitance of every hv MOS in the
+    level_shifter subcircuit whose gate is the subcircuit's first port. A missing subcircuit or gate fails.
     """
     lines = []
     for line in netlist.splitlines():
@@ -175,7 +176,7 @@ def shifter_load_ff(netlist):
             lines.append(line)
     inside = False
     port = None
-    area = 0.0
+    load = 0.0
     gates = 0
     for line in lines:
         words = line.split()
@@ -190,7 +191,7 @@ def shifter_load_ff(netlist):
             continue
         if not inside or not words[0].upper().startswith(("X", "M")):
             continue
-        if len(words) < 6 or not words[5].startswith("sg13_hv_"):
+        if len(words) < 6 or words[5] not in GATE_FF_PER_UM2:
             continue
         if words[2] != port:
             continue
@@ -201,11 +202,11 @@ def shifter_load_ff(netlist):
         except (KeyError, ValueError):
             raise FlowError(f"{SHIFTER} gate {words[0]} has no readable"
                             " w and l in um")
-        area += width * length
+        load += width * length * GATE_FF_PER_UM2[words[5]]
         gates += 1
     if gates == 0:
         raise FlowError(f"no {SHIFTER} gate on its input in the netlist")
-    return area * GATE_FF_PER_UM2 + ROUTE_FF
+    return load + ROUTE_FF
 
 
 def figures(slacks, violations, corners=CORNERS):

@@ -198,8 +198,10 @@ XCB   b    vss  cap_cmim w=3u l=3u
 
 
 def test_load_from_input_gates():
-    # 1.5 um2 of gate on in, the inverter and the inb gate left out
-    expected = 1.5 * flow.GATE_FF_PER_UM2 + flow.ROUTE_FF
+    # 0.5 um2 of nmos and 1 um2 of pmos gate on in, the inverter and the
+    # inb gate left out
+    expected = (0.5 * flow.GATE_FF_PER_UM2["sg13_hv_nmos"]
+                + 1.0 * flow.GATE_FF_PER_UM2["sg13_hv_pmos"] + flow.ROUTE_FF)
     assert flow.shifter_load_ff(SHIFTER) == pytest.approx(expected)
 
 

@@ -250,7 +250,7 @@ model/demkap.va is a Verilog-A model of the whole filter, module demkap_model wi
 
 β, the pole and the zero follow the code by linear interpolation between the characterised codes, and β is zero at code 0.
 
-The model bench, model/characterise.py, is the command bench model of the sign-off. At each corner it simulates the blocks from the sign-off netlist through the corner's header, each at its real bias from the bias tree. The transconductor's pairs are swept with the outputs held. OTA1, OTA2 and OTA3 are swept alone for their linear ranges, and the VCVS closed for α. The core is run with vy driven and vz held for a_X, r_x, C_L, the leakage and the damper, and with a current injected at vz at codes 2, 5 and 10 for r_z, the pole and zero and β. It then runs the transistor filter and the model in the fc bench's fixture at k = 50 and prints the difference of their corners as model.fc_error_pct, beside every parameter. It shares no result with another bench and writes no cache. The table below gives the parameters of run E2.
+The model bench, model/characterise.py, is the command bench model of the sign-off. At each corner it simulates the blocks from the sign-off netlist through the corner's header, each at its real bias from the bias tree. The transconductor's pairs are swept with the outputs held. OTA1, OTA2 and OTA3 are swept alone for their linear ranges, and the VCVS closed for α. The core is run with vy driven and vz held for a_X, r_x, C_L, the leakage and the damper, and with a current injected at vz at codes 2, 5 and 10 for r_z, the pole and zero and β. It then runs the transistor filter and the model in the fc bench's fixture at k = 50 and prints the difference of their corners as model.fc_error_pct, beside every parameter. It shares no result with another bench and writes no cache. The table below gives the parameters of run E2, characterised with the core as its extracted netlist and every other block as schematic.
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
@@ -273,7 +273,7 @@ The model bench, model/characterise.py, is the command bench model of the sign-o
 | corner at k = 50, model | 995.1 Hz | 904.6 Hz | 1103.2 Hz |
 | model_agreement, at most 10% | 0.47% | 0.62% | 0.16% |
 
-The model leaves out what does not move the corner. The vz node is not one pole and one zero: OTA3's output rolls off and OTA4's gates add direct capacitance, so the fitted zeros sit two to five times above the R_e·C_e values and move with the fit band, while the poles hold within about 5%. β is real in the model, and carries about 1.2° more phase than the Z current at 10 kHz in the transistors. The multi-tanh transconductor is flatter than a tanh, 0.971 of linear at 50 mV against the model's 0.926. The VCVS's own offset, vy 24 mV above vref at tt with the terminals together, is left out. The model's C_eq therefore curves more with drive than the transistors' does, 0.081% against 0.012% from 5 mV to 15 mV at slow.
+The model leaves out what does not move the corner. Its vz node is one pole and one zero, while OTA3's output roll-off and OTA4's gate capacitance shape the transistors' vz impedance above the pole, so the fitted zeros move with the fit band and sit above the R_e·C_e of the lag-lead, 2.07 MHz against about 0.85 MHz at code 10 and tt, while the poles hold. β is real in the model. The transconductor's multi-tanh doublets are modelled as one tanh each, and the VCVS's own offset is left out. The VCVS is modelled as OTA2 inverting OTA1's tanh, which curves more than the degenerated pairs, so the model's C_eq moves more with drive than the transistors' does, 0.081% (run M1, model) against 0.012% (run E2, extracted core) from 5 mV to 15 mV at slow. The parts left out were found while the bench was built, from its fits and from one-off comparisons with the transistors that are not kept in the project.
 
 Records too long for CI run on the model. `make model-sweeps` writes doc/model_sweeps.md, run M1, with the model's rows at the three corners, the model and the transistors at k = 50 from 0 °C to 70 °C at typical, the model's corner at every code from 2 to 10 over that range, and its C_eq at k = 50 against a 1 kHz drive from 1 mV to 50 mV. Over temperature the difference between model and transistors stays at 0.53% or less, the corner at code 5 moves 0.6% from 0 °C to 70 °C, and C_eq rises 1.4% from 1 mV to 50 mV of drive.
 
