@@ -28,7 +28,7 @@ The transconductor drives the output nodes t1 and t2, which carry the multiplier
 
 ## 2 Results
 
-The table below gives each row of the specification and the project's own rows in three views, from the three runs recorded in the datasheet (section 7). The extracted view is run E2, the sign-off itself, with the core as its extracted netlist. The schematic view is run V2, with the core as schematic. The blocks outside the core are schematic in both, with junction areas and estimated wire loads. The model view is run M1, `make model-sweeps`, the Verilog-A model with the parameters that the model bench characterised at each corner, and it answers six rows. The worst figure is the one nearest its limit over the corners that the row names, and the status is that of the sign-off run E2. The logic and flow rows run once and do not depend on the view.
+The table below gives each row of the specification and the project's own rows in three views, from the three runs recorded in the datasheet (section 7). The extracted view is run E3, the sign-off itself, with the core as its extracted netlist. The schematic view is run V2, with the core as schematic. The blocks outside the core are schematic in both, with junction areas and estimated wire loads. The model view is run M1, `make model-sweeps`, the Verilog-A model with the parameters that the model bench characterised at each corner, and it answers six rows. The worst figure is the one nearest its limit over the corners that the row names, and the status is that of the sign-off run E3. The logic and flow rows run once and do not depend on the view.
 
 | row | limit | extracted, typical | extracted, worst | schematic, typical | schematic, worst | model, typical | model, worst | status |
 |---|---|---|---|---|---|---|---|---|

@@ -129,93 +129,93 @@ The benches drive the inputs from 50 kΩ a side with 1 µs edges, and load the o
 
 ## 7 Results
 
-Every figure in this section comes from one of three runs. Run E2 is `signoff run signoff/demkap.toml` on commit 2d43d17, the sign-off itself, with the core as its extracted netlist and every other block as schematic, and its verdict was SIGNOFF OPEN. Run V2 is `make schematic-view` on commit 4b59dd4, whose circuits and layout are those of 2d43d17, with the core as schematic, and its verdict was SIGNOFF FAIL, because that configuration does not read signoff/pending. The one row that it failed, offset_k100, is the one on the pending list. Run M1 is `make model-sweeps` with the circuits of 2d43d17, which runs the Verilog-A model with the parameters that the model bench characterised at each corner (section 9). The schematics carry junction areas, the blocks outside the core carry estimated wire loads, and the core's schematic carries none, since LVS refuses them in a drawn cell. signoff marks E2's rows as met on the schematic because the blocks outside the core stay schematic, and its notes list those blocks, which never include the core.
+Every figure in this section comes from one of three runs. Run E3 is `signoff run signoff/demkap.toml` on commit f0bd7c6, the sign-off itself, with the core as its extracted netlist and every other block as schematic, and its verdict was SIGNOFF OPEN. Run V2 is `make schematic-view` on commit 4b59dd4, whose circuits and layout are those of f0bd7c6, with the core as schematic, and its verdict was SIGNOFF FAIL, because that configuration does not read signoff/pending. The one row that it failed, offset_k100, is the one on the pending list. Run M1 is `make model-sweeps` on commit 2d43d17, whose circuits are those of f0bd7c6, which runs the Verilog-A model with the parameters that the model bench characterised at each corner (section 9). The schematics carry junction areas, the blocks outside the core carry estimated wire loads, and the core's schematic carries none, since LVS refuses them in a drawn cell. signoff marks E3's rows as met on the schematic because the blocks outside the core stay schematic, and its notes list those blocks, which never include the core.
 
-The table below gives every row of the specification and every own row in each view. The typical column is the tt figure. The min and max columns give the least and the greatest figure over the corners that the row names, with the corner, and over the 30 seeds for the mismatch rows. The logic and flow rows run once and do not depend on the view, so they are given for E2 alone. The model answers six rows, and the others are not modelled.
+The table below gives every row of the specification and every own row in each view. The typical column is the tt figure. The min and max columns give the least and the greatest figure over the corners that the row names, with the corner, and over the 30 seeds for the mismatch rows. The logic and flow rows run once and do not depend on the view, so they are given for E3 alone. The model answers six rows, and the others are not modelled.
 
 | row | limit | run | min | typical | max |
 |---|---|---|---|---|---|
-| corner_k50 | 750 Hz to 1250 Hz | E2 | 899.1 Hz (slow) | 990.4 Hz | 1101.5 Hz (fast) |
+| corner_k50 | 750 Hz to 1250 Hz | E3 | 899.1 Hz (slow) | 990.4 Hz | 1101.5 Hz (fast) |
 | corner_k50 | 750 Hz to 1250 Hz | V2 | 906.0 Hz (slow) | 999.5 Hz | 1112.3 Hz (fast) |
 | corner_k50 | 750 Hz to 1250 Hz | M1 | 904.6 Hz (slow) | 995.1 Hz | 1103.2 Hz (fast) |
-| tuning_ratio | at least 4.5, tt | E2 |  | 4.541 |  |
+| tuning_ratio | at least 4.5, tt | E3 |  | 4.541 |  |
 | tuning_ratio | at least 4.5, tt | V2 |  | 4.554 |  |
 | tuning_ratio | at least 4.5, tt | M1 |  | 4.578 |  |
-| admittance_phase | at least 80° | E2 | 83.11° (slow) | 83.88° | 84.59° (fast) |
+| admittance_phase | at least 80° | E3 | 83.11° (slow) | 83.88° | 84.59° (fast) |
 | admittance_phase | at least 80° | V2 | 83.44° (slow) | 84.17° | 84.85° (fast) |
 | admittance_phase | at least 80° | M1 | 83.93° (slow) | 84.43° | 84.92° (fast) |
-| ceq_linearity | at most 10%, slow | E2 | 0.0125% (slow) |  | 0.0125% (slow) |
+| ceq_linearity | at most 10%, slow | E3 | 0.0125% (slow) |  | 0.0125% (slow) |
 | ceq_linearity | at most 10%, slow | V2 | 0.0123% (slow) |  | 0.0123% (slow) |
 | ceq_linearity | at most 10%, slow | M1 | 0.081% (slow) |  | 0.081% (slow) |
-| offset_sigma | σ at most 20 mV, tt | E2 |  | 10.67 mV |  |
+| offset_sigma | σ at most 20 mV, tt | E3 |  | 10.67 mV |  |
 | offset_sigma | σ at most 20 mV, tt | V2 |  | 11.14 mV |  |
-| step_settle | at most 2.5 ms | E2 | 1.116 ms (fast) | 1.231 ms | 1.355 ms (slow) |
+| step_settle | at most 2.5 ms | E3 | 1.116 ms (fast) | 1.231 ms | 1.355 ms (slow) |
 | step_settle | at most 2.5 ms | V2 | 1.106 ms (fast) | 1.221 ms | 1.346 ms (slow) |
-| step_overshoot | at most 10% | E2 | 0.00019% (fast) | 0.00065% | 0.0016% (slow) |
+| step_overshoot | at most 10% | E3 | 0.00019% (fast) | 0.00065% | 0.0016% (slow) |
 | step_overshoot | at most 10% | V2 | 0.00024% (fast) | 0.00053% | 0.0015% (slow) |
-| power | at most 40 µW, tt | E2 |  | 36.8 µW |  |
+| power | at most 40 µW, tt | E3 |  | 36.8 µW |  |
 | power | at most 40 µW, tt | V2 |  | 36.8 µW |  |
-| ceq_k50 | 450 pF to 550 pF, tt | E2 |  | 511.8 pF |  |
+| ceq_k50 | 450 pF to 550 pF, tt | E3 |  | 511.8 pF |  |
 | ceq_k50 | 450 pF to 550 pF, tt | V2 |  | 508.1 pF |  |
 | ceq_k50 | 450 pF to 550 pF, tt | M1 |  | 511.4 pF |  |
-| ceq_k100 | 750 pF to 1250 pF | E2 | 912.2 pF (fast) | 1008.1 pF | 1100.3 pF (slow) |
+| ceq_k100 | 750 pF to 1250 pF | E3 | 912.2 pF (fast) | 1008.1 pF | 1100.3 pF (slow) |
 | ceq_k100 | 750 pF to 1250 pF | V2 | 904.9 pF (fast) | 1001.0 pF | 1093.2 pF (slow) |
 | ceq_k100 | 750 pF to 1250 pF | M1 | 912.1 pF (fast) | 1007.8 pF | 1099.4 pF (slow) |
-| loop_margin | at least 60° | E2 | 91.59° (fast) | 91.61° | 91.64° (slow) |
+| loop_margin | at least 60° | E3 | 91.59° (fast) | 91.61° | 91.64° (slow) |
 | loop_margin | at least 60° | V2 | 91.55° (fast) | 91.57° | 91.59° (slow) |
-| cmfb_margin | at least 60° | E2 | 68.26° (fast) | 69.04° | 69.61° (slow) |
+| cmfb_margin | at least 60° | E3 | 68.26° (fast) | 69.04° | 69.61° (slow) |
 | cmfb_margin | at least 60° | V2 | 67.33° (fast) | 68.14° | 68.72° (slow) |
-| node_passivity | at least 1 µS | E2 | 3.541 µS (fast) | 3.576 µS | 3.609 µS (slow) |
+| node_passivity | at least 1 µS | E3 | 3.541 µS (fast) | 3.576 µS | 3.609 µS (slow) |
 | node_passivity | at least 1 µS | V2 | 3.532 µS (fast) | 3.564 µS | 3.594 µS (slow) |
-| startup | at most 2 ms | E2 | 0.523 ms (fast) | 0.554 ms | 0.621 ms (slow) |
+| startup | at most 2 ms | E3 | 0.523 ms (fast) | 0.554 ms | 0.621 ms (slow) |
 | startup | at most 2 ms | V2 | 0.253 ms (fast) | 0.379 ms | 0.62 ms (slow) |
-| model_agreement | at most 10% | E2 | 0.156% (fast) | 0.473% | 0.615% (slow) |
+| model_agreement | at most 10% | E3 | 0.156% (fast) | 0.473% | 0.615% (slow) |
 | model_agreement | at most 10% | V2 | 0.142% (fast) | 0.388% | 0.551% (slow) |
-| logic_bench | 0 | E2 |  | 0 |  |
-| logic_reset | 0 | E2 |  | 0 |  |
-| flow_setup | at least 0 ns | E2 |  | 76.83 ns |  |
-| flow_hold | at least 0 ns | E2 |  | 0.309 ns |  |
-| flow_violations | 0 | E2 |  | 0 |  |
-| ceq_dc25 | at most 10% | E2 | 0.192% (slow) | 0.432% | 1.043% (fast) |
+| logic_bench | 0 | E3 |  | 0 |  |
+| logic_reset | 0 | E3 |  | 0 |  |
+| flow_setup | at least 0 ns | E3 |  | 76.83 ns |  |
+| flow_hold | at least 0 ns | E3 |  | 0.309 ns |  |
+| flow_violations | 0 | E3 |  | 0 |  |
+| ceq_dc25 | at most 10% | E3 | 0.192% (slow) | 0.432% | 1.043% (fast) |
 | ceq_dc25 | at most 10% | V2 | 0.192% (slow) | 0.431% | 1.041% (fast) |
-| ceq_dc60 | at most 10% | E2 | 1.061% (slow) | 2.186% | 5.179% (fast) |
+| ceq_dc60 | at most 10% | E3 | 1.061% (slow) | 2.186% | 5.179% (fast) |
 | ceq_dc60 | at most 10% | V2 | 1.06% (slow) | 2.184% | 5.173% (fast) |
-| offset_k100 | 3σ at most 25 mV, tt | E2 |  | 59.47 mV (3σ bound) |  |
+| offset_k100 | 3σ at most 25 mV, tt | E3 |  | 59.47 mV (3σ bound) |  |
 | offset_k100 | 3σ at most 25 mV, tt | V2 |  | 67.41 mV (3σ bound) |  |
-| corner_k50_mismatch | 750 Hz to 1250 Hz, tt | E2 | 923.6 Hz |  | 1051.5 Hz |
+| corner_k50_mismatch | 750 Hz to 1250 Hz, tt | E3 | 923.6 Hz |  | 1051.5 Hz |
 | corner_k50_mismatch | 750 Hz to 1250 Hz, tt | V2 | 926.9 Hz |  | 1053.1 Hz |
-| corner_k100_mismatch | 375 Hz to 625 Hz, tt | E2 | 443.4 Hz |  | 523.3 Hz |
+| corner_k100_mismatch | 375 Hz to 625 Hz, tt | E3 | 443.4 Hz |  | 523.3 Hz |
 | corner_k100_mismatch | 375 Hz to 625 Hz, tt | V2 | 454.2 Hz |  | 541.1 Hz |
-| conveyor_gain | at least 0.75 | E2 | 0.823 (slow) | 0.826 | 0.827 (fast) |
+| conveyor_gain | at least 0.75 | E3 | 0.823 (slow) | 0.826 | 0.827 (fast) |
 | conveyor_gain | at least 0.75 | V2 | 0.823 (slow) | 0.826 | 0.827 (fast) |
-| conveyor_rx | at most 330 kΩ | E2 | 266.9 kΩ (fast) | 282.0 kΩ | 298.4 kΩ (slow) |
+| conveyor_rx | at most 330 kΩ | E3 | 266.9 kΩ (fast) | 282.0 kΩ | 298.4 kΩ (slow) |
 | conveyor_rx | at most 330 kΩ | V2 | 266.9 kΩ (fast) | 282.0 kΩ | 298.5 kΩ (slow) |
-| startup_slow_vdd | at most 2 ms | E2 | 1.475 ms (tt) | 1.475 ms | 1.613 ms (slow) |
+| startup_slow_vdd | at most 2 ms | E3 | 1.475 ms (tt) | 1.475 ms | 1.613 ms (slow) |
 | startup_slow_vdd | at most 2 ms | V2 | 1.469 ms (tt) | 1.469 ms | 1.614 ms (slow) |
-| code_before_core | 0 | E2 | 0 (fast) | 0 | 0 (tt) |
+| code_before_core | 0 | E3 | 0 (fast) | 0 | 0 (tt) |
 | code_before_core | 0 | V2 | 0 (fast) | 0 | 0 (tt) |
-| ota2_margin | at least 60° | E2 | 88.9° (fast) | 95.11° | 99.89° (slow) |
+| ota2_margin | at least 60° | E3 | 88.9° (fast) | 95.11° | 99.89° (slow) |
 | ota2_margin | at least 60° | V2 | 93.98° (fast) | 100.1° | 105.2° (slow) |
-| ota3_margin | at least 60° | E2 | 82.45° (fast) | 83.09° | 83.77° (slow) |
+| ota3_margin | at least 60° | E3 | 82.45° (fast) | 83.09° | 83.77° (slow) |
 | ota3_margin | at least 60° | V2 | 83.4° (fast) | 84.1° | 84.84° (slow) |
-| vref_node | at most 0.5 | E2 | 0.17 (slow) | 0.186 | 0.207 (fast) |
+| vref_node | at most 0.5 | E3 | 0.17 (slow) | 0.186 | 0.207 (fast) |
 | vref_node | at most 0.5 | V2 | 0.164 (slow) | 0.181 | 0.201 (fast) |
-| conveyor_margin | at least 60° | E2 | 90.89° (fast) | 91.27° | 91.73° (slow) |
+| conveyor_margin | at least 60° | E3 | 90.89° (fast) | 91.27° | 91.73° (slow) |
 | conveyor_margin | at least 60° | V2 | 90.27° (fast) | 90.68° | 91.17° (slow) |
-| node_q | at most 5 | E2 | 1.106 (slow) | 1.543 | 2.354 (fast) |
+| node_q | at most 5 | E3 | 1.106 (slow) | 1.543 | 2.354 (fast) |
 | node_q | at most 5 | V2 | 1.263 (tt) | 1.263 | 1.857 (fast) |
-| model_alpha | 1.9 to 2.1 | E2 | 1.938 (fast) | 1.943 | 1.943 (slow) |
+| model_alpha | 1.9 to 2.1 | E3 | 1.938 (fast) | 1.943 | 1.943 (slow) |
 | model_alpha | 1.9 to 2.1 | V2 | 1.938 (fast) | 1.943 | 1.943 (slow) |
 
-Every row except offset_k100 is met in E2 and V2. The stretch rows are missed in both views: the least phase is 83.11° (E2) and 83.44° (V2) at slow against 85°, and the offset sigma is 10.67 mV (E2) and 11.14 mV (V2) against 10 mV. The two views draw different mismatch samples, because their device lists differ. The tuning ratio meets its row with a thin margin, 4.541 against 4.5 in E2.
+Every row except offset_k100 is met in E3 and V2. The stretch rows are missed in both views: the least phase is 83.11° (E3) and 83.44° (V2) at slow against 85°, and the offset sigma is 10.67 mV (E3) and 11.14 mV (V2) against 10 mV. The two views draw different mismatch samples, because their device lists differ. The tuning ratio meets its row with a thin margin, 4.541 against 4.5 in E3.
 
-The four planted faults of run E2 were each caught by the row that they name. A second copy of the OTA3 bias branch took the corner at k = 50 to 1709 Hz to 2104 Hz and failed corner_k50. OTA2 left without its ldeg override failed ceq_k50 with 310.1 pF, and as a second entry the model's α in model_alpha, which read 1.127 to 1.227 over the corners. The clamp's upper bound set to 11 in demkap_ctrl failed logic_bench with 3 failed checks. The fault in the layout, OTA4's outputs crossed, is caught by LVS in signoff/core.toml (section 5). The power at typical is 11.151 µA from vdd and 0.27 pA from vddc, and the feedback stage draws its 10.0 µA from a supply of its own and is not counted.
+The four planted faults of run E3 were each caught by the row that they name. A second copy of the OTA3 bias branch took the corner at k = 50 to 1709 Hz to 2104 Hz and failed corner_k50. OTA2 left without its ldeg override failed ceq_k50 with 310.1 pF, and as a second entry the model's α in model_alpha, which read 1.127 to 1.227 over the corners. The clamp's upper bound set to 11 in demkap_ctrl failed logic_bench with 3 failed checks. The fault in the layout, OTA4's outputs crossed, is caught by LVS in signoff/core.toml (section 5). The power at typical is 11.151 µA from vdd and 0.27 pA from vddc, and the feedback stage draws its 10.0 µA from a supply of its own and is not counted.
 
-Run E2 took 6 min 37 s of wall time on an 8-core machine, while run M1 shared it, and run V2 about 5 min. The sign-off's faults took 48 s of it. CI on a clean clone of commit 62c21e9 with an empty HOME, `.ci/run`, which builds the logic, the layout and the model and runs `make sim` and then `make test` with both sign-off configurations, took 7 min 52 s of wall time on the same machine against the specification's aim of 30 minutes, and its table of values equalled run E2's.
+Run E3 took 5 min 59 s of wall time on an 8-core machine, and run V2 about 5 min. The sign-off's faults took 57 s of it. CI on a clean clone of commit 62c21e9 with an empty HOME, `.ci/run`, which builds the logic, the layout and the model and runs `make sim` and then `make test` with both sign-off configurations, took 7 min 52 s of wall time on the same machine against the specification's aim of 30 minutes, and its table of values equalled run E3's.
 
 ## 8 Curves
 
-The plots below are generated by mk/plots.py through `make plots` from the run folders of run E2, with Matplotlib. The model's curves come from running the model again with the parameter cards that E2's model bench wrote at each corner.
+The plots below are generated by mk/plots.py through `make plots` from the run folders of run E3, with Matplotlib. The model's curves come from running the model again with the parameter cards that E3's model bench wrote at each corner.
 
 The corner against the select code at the three corners is shown below. The lines are the model, and the points are the transistor filter of the fc bench at codes 2, 5 and 10.
 
@@ -250,7 +250,7 @@ model/demkap.va is a Verilog-A model of the whole filter, module demkap_model wi
 
 β, the pole and the zero follow the code by linear interpolation between the characterised codes, and β is zero at code 0.
 
-The model bench, model/characterise.py, is the command bench model of the sign-off. At each corner it simulates the blocks from the sign-off netlist through the corner's header, each at its real bias from the bias tree. The transconductor's pairs are swept with the outputs held. OTA1, OTA2 and OTA3 are swept alone for their linear ranges, and the VCVS closed for α. The core is run with vy driven and vz held for a_X, r_x, C_L, the leakage and the damper, and with a current injected at vz at codes 2, 5 and 10 for r_z, the pole and zero and β. It then runs the transistor filter and the model in the fc bench's fixture at k = 50 and prints the difference of their corners as model.fc_error_pct, beside every parameter. It shares no result with another bench and writes no cache. The table below gives the parameters of run E2, characterised with the core as its extracted netlist and every other block as schematic.
+The model bench, model/characterise.py, is the command bench model of the sign-off. At each corner it simulates the blocks from the sign-off netlist through the corner's header, each at its real bias from the bias tree. The transconductor's pairs are swept with the outputs held. OTA1, OTA2 and OTA3 are swept alone for their linear ranges, and the VCVS closed for α. The core is run with vy driven and vz held for a_X, r_x, C_L, the leakage and the damper, and with a current injected at vz at codes 2, 5 and 10 for r_z, the pole and zero and β. It then runs the transistor filter and the model in the fc bench's fixture at k = 50 and prints the difference of their corners as model.fc_error_pct, beside every parameter. It shares no result with another bench and writes no cache. The table below gives the parameters of run E3, characterised with the core as its extracted netlist and every other block as schematic.
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
@@ -273,7 +273,7 @@ The model bench, model/characterise.py, is the command bench model of the sign-o
 | corner at k = 50, model | 995.1 Hz | 904.6 Hz | 1103.2 Hz |
 | model_agreement, at most 10% | 0.47% | 0.62% | 0.16% |
 
-The model leaves out what does not move the corner. Its vz node is one pole and one zero, while OTA3's output roll-off and OTA4's gate capacitance shape the transistors' vz impedance above the pole, so the fitted zeros move with the fit band and sit above the R_e·C_e of the lag-lead, 2.07 MHz against about 0.85 MHz at code 10 and tt, while the poles hold. β is real in the model. The transconductor's multi-tanh doublets are modelled as one tanh each, and the VCVS's own offset is left out. The VCVS is modelled as OTA2 inverting OTA1's tanh, which curves more than the degenerated pairs, so the model's C_eq moves more with drive than the transistors' does, 0.081% (run M1, model) against 0.012% (run E2, extracted core) from 5 mV to 15 mV at slow. The parts left out were found while the bench was built, from its fits and from one-off comparisons with the transistors that are not kept in the project.
+The model leaves out what does not move the corner. Its vz node is one pole and one zero, while OTA3's output roll-off and OTA4's gate capacitance shape the transistors' vz impedance above the pole, so the fitted zeros move with the fit band and sit above the R_e·C_e of the lag-lead, 2.07 MHz against about 0.85 MHz at code 10 and tt, while the poles hold. β is real in the model. The transconductor's multi-tanh doublets are modelled as one tanh each, and the VCVS's own offset is left out. The VCVS is modelled as OTA2 inverting OTA1's tanh, which curves more than the degenerated pairs, so the model's C_eq moves more with drive than the transistors' does, 0.081% (run M1, model) against 0.012% (run E3, extracted core) from 5 mV to 15 mV at slow. The parts left out were found while the bench was built, from its fits and from one-off comparisons with the transistors that are not kept in the project.
 
 Records too long for CI run on the model. `make model-sweeps` writes doc/model_sweeps.md, run M1, with the model's rows at the three corners, the model and the transistors at k = 50 from 0 °C to 70 °C at typical, the model's corner at every code from 2 to 10 over that range, and its C_eq at k = 50 against a 1 kHz drive from 1 mV to 50 mV. Over temperature the difference between model and transistors stays at 0.53% or less, the corner at code 5 moves 0.6% from 0 °C to 70 °C, and C_eq rises 1.4% from 1 mV to 50 mV of drive.
 
@@ -285,7 +285,7 @@ demkap_ctrl, rtl/demkap_ctrl.sv, passes analog_ready through a two-stage synchro
 2. The cycle bench, tb/demkap_ctrl_tb.sv, checks the hold at exactly 514 clock edges, the clamp of all 16 codes, ready falling mid-hold, a load during the hold, a reset mid-hold, and that reset clears k without a clock edge.
 3. The co-simulation, tb/logic_cosim.sp, runs demkap_ctrl in Icarus under d_cosim around the Verilog-A model through OpenVAF, with the four level shifters from the sign-off netlist on the select pins, for 280 µs. C_eq is read from the model's terminals as the current that a slow differential ramp draws, with the inputs on the same ramp so that the transconductor cancels. Each check compares the code at the pins, the shifted code and C_eq with the model's own a_X·α·β·C_L at that code.
 
-The checks of the co-simulation are listed below. In run E2 each passed, and logic.failures and logic.unknown_outputs were 0.
+The checks of the co-simulation are listed below. In run E3 each passed, and logic.failures and logic.unknown_outputs were 0.
 
 | check | what it shows |
 |---|---|
@@ -299,7 +299,7 @@ The checks of the co-simulation are listed below. In run E2 each passed, and log
 | load_during_hold | a load during the hold is applied at its end |
 | reset_mid_hold | a reset mid-hold drives code 0, restores the stored code 5, and the hold starts again after release |
 
-The command bench flow, flow/run_flow.py, runs the kit's stock OpenROAD flow on demkap_ctrl from synthesis through finish with flow/config.mk and flow/constraint.sdc, then times the routed block at the kit's slow and fast Liberty corners with find_timing_paths. The SDC sets a 100 ns clock, port delays of at most 20% of the period, 5% early and late derates, and a load on each output of one level shifter input, 21.6 fF, which the script takes from the level shifter's gates in the sign-off netlist. The flow repairs hold to 0.3 ns. The table below gives run E2.
+The command bench flow, flow/run_flow.py, runs the kit's stock OpenROAD flow on demkap_ctrl from synthesis through finish with flow/config.mk and flow/constraint.sdc, then times the routed block at the kit's slow and fast Liberty corners with find_timing_paths. The SDC sets a 100 ns clock, port delays of at most 20% of the period, 5% early and late derates, and a load on each output of one level shifter input, 22.0 fF, which the script takes from the level shifter's gates in the sign-off netlist. The flow repairs hold to 0.3 ns. The table below gives run E3.
 
 | figure | slow, 1.08 V, 125 °C | fast, 1.32 V, −40 °C | row |
 |---|---|---|---|
@@ -307,7 +307,7 @@ The command bench flow, flow/run_flow.py, runs the kit's stock OpenROAD flow on 
 | worst hold slack, removal included | 0.736 ns | 0.309 ns | flow_hold, at least 0 |
 | violations after detailed routing | 0 | | flow_violations, 0 |
 
-The routed block holds 159 cells, 21 of them flip-flops and 60 hold-repair buffers, in 2616 µm² of cells on a die of 14 593 µm².
+In run E3 the routed block holds 159 cells, 21 of them flip-flops and 60 hold-repair buffers, in 2616 µm² of cells on a die of 14 593 µm².
 
 ## 11 Stability
 
@@ -321,4 +321,4 @@ The crossings of the specification's ranges are run outside CI by `make crossing
 
 ## 13 Open items
 
-signoff/pending holds one row. The own row offset_k100 is out of reach with this multiplier after three recorded attempts, and stays printed as unmet with its best figure, 59.5 mV in run E2.
+signoff/pending holds one row. The own row offset_k100 is out of reach with this multiplier after three recorded attempts, and stays printed as unmet with its best figure, 59.5 mV in run E3.

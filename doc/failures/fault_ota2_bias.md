@@ -14,4 +14,4 @@ OTA1 and OTA2 carry doubled degeneration, so their 1/g_m is mostly the resistor.
 
 ## 3 Fix
 
-The design is unchanged, since the fault was a test that showed nothing. The planted slip is OTA2 left without its ldeg override, tests/faults/ota2_degeneration_default.patch, which halves its degeneration. In run E2 it failed ceq_k50 with 310.1 pF at tt and the own row model_alpha with 1.127 to 1.227 over the corners.
+The design is unchanged, since the fault was a test that showed nothing. The planted slip is OTA2 left without its ldeg override, tests/faults/ota2_degeneration_default.patch, which halves its degeneration. In run E3 it failed ceq_k50 with 310.1 pF at tt and the own row model_alpha with 1.127 to 1.227 over the corners.

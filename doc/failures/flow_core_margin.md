@@ -14,4 +14,4 @@ The platform's core margin of 17.5 µm leaves the power ring 1.2 µm from the di
 
 ## 3 Fix
 
-flow/config.mk sets CORE_MARGIN to 22.5 µm, which leaves about 6 µm. Detailed routing then clears its violations in four iterations, and flow_violations reads 0 in run E2.
+flow/config.mk sets CORE_MARGIN to 22.5 µm, which leaves about 6 µm. Detailed routing then clears its violations in four iterations, and flow_violations reads 0 in run E3.
