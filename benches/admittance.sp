@@ -11,7 +11,7 @@
 
 * multiplier and its bias
 Xmul  inp inn vref ib1 ib2 ib3 ib0 ib4 s3 s2 s1 s0 vdd 0 multiplier
-Xbias vdd 0 ibias s3 s2 s1 s0 ib_tc ib_cm ib1 ib2 ib3 ib0 ib4 ib_rdy vref bias
+Xbias vdd 0 ibias 0 s3 s2 s1 s0 ib_tc ib_cm ib1 ib2 ib3 ib0 ib4 ib_rdy vref bias
 Xls3  k3 s3 vddc vdd 0 level_shifter
 Xls2  k2 s2 vddc vdd 0 level_shifter
 Xls1  k1 s1 vddc vdd 0 level_shifter

@@ -2,9 +2,10 @@
 * control_fixture.inc   demkap_ctrl co-simulated in Icarus
 * ----------------------------------------------------------------------------
 * The deck sets t_reset, defines the net vddc at {vddc}, connects k3..k0
-* and ready to demkap, and runs its transient with tmax 1u at most, which
-* the logic's output delay below relies on. Run `make rtl` first, so that
-* the compiled design exists under build/rtl/.
+* and ready to demkap, drives the nets acquire and pd at 1.2 V levels, and
+* runs its transient with tmax 1u at most, which the logic's output delay
+* below relies on. Run `make rtl` first, so that the compiled design exists
+* under build/rtl/. It keeps the default acquisition of 4096 cycles.
 
 * core clock, digital
 * The clock stays in the event domain. An analog clock source put two
@@ -21,22 +22,28 @@ Vctrl_rst  ctrl_rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+5n} {vddc})
 * analog to logic
 * Threshold at half of vddc with no unknown band, so a slow ready edge
 * reaches the synchroniser as a clean level rather than as x.
-Actrl_in   [ctrl_rst_n ready 0 0 0 0 0]
+* pd reaches the logic through the same bridge. The code 0 that it forces
+* crosses half of vddc at the pins about 1.5 us after pd, through the
+* output delay and edges below.
+Actrl_in   [ctrl_rst_n ready 0 0 0 0 0 acquire pd]
 +          [ctrl_d_rst_n ctrl_d_ready ctrl_d_load
-+           ctrl_d_code3 ctrl_d_code2 ctrl_d_code1 ctrl_d_code0] ctrl_adc
++           ctrl_d_code3 ctrl_d_code2 ctrl_d_code1 ctrl_d_code0
++           ctrl_d_acquire ctrl_d_pd] ctrl_adc
 .model ctrl_adc adc_bridge(in_low={vddc/2} in_high={vddc/2}
 +                          rise_delay=1n fall_delay=1n)
 
 * control logic
 * Inputs and outputs follow the module's port order, vectors MSB first.
-* Outputs reach the analog side 1 us after the clock edge, not 1 ns. Icarus
-* cannot go back in time. With 1 ns, an output inside an accepted step made
-* ngspice redo that step up to the output at first order, and where the
-* redo failed its truncation check the retry lay before the Icarus time
-* ('time reversal in Icarus Shim VPI', the run void). A delay of at least
-* tmax puts each output after the step that made it, so no step is redone.
+* Outputs reach the analog side 1 us after the clock edge, or after the
+* reset or pd edge that clears them, not 1 ns. Icarus cannot go back in
+* time. With 1 ns, an output inside an accepted step made ngspice redo that
+* step up to the output at first order, and where the redo failed its
+* truncation check the retry lay before the Icarus time ('time reversal in
+* Icarus Shim VPI', the run void). A delay of at least tmax puts each
+* output after the step that made it, so no step is redone.
 Actrl_logic [ctrl_d_clk ctrl_d_rst_n ctrl_d_ready ctrl_d_load
-+            ctrl_d_code3 ctrl_d_code2 ctrl_d_code1 ctrl_d_code0]
++            ctrl_d_code3 ctrl_d_code2 ctrl_d_code1 ctrl_d_code0
++            ctrl_d_acquire ctrl_d_pd]
 +           [ctrl_d_k3 ctrl_d_k2 ctrl_d_k1 ctrl_d_k0 ctrl_d_clamped] ctrl_cosim
 .model ctrl_cosim d_cosim(simulation="ivlng" delay=1u
 +                         sim_args=["$ROOT/build/rtl/demkap_ctrl.vvp"])

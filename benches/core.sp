@@ -19,9 +19,9 @@ Vs2   s2 0 {vdd}
 Vs1   s1 0 0
 Vs0   s0 0 {vdd}
 
-* core and its bias
-Xcore y vz vz vref t1 t2 ib0 ib3 ib4 s3 s2 s1 s0 vdd 0 core
-Xbias vdd 0 ibias s3 s2 s1 s0 ib_tc ib_cm ib1 ib2 ib3 ib0 ib4 ib_rdy vref bias
+* core and its bias, the C_e sections on the select bits at this fixed code
+Xcore y vz vz vref t1 t2 ib0 ib3 ib4 s3 s2 s1 s0 s3 s2 s1 s0 vdd 0 core
+Xbias vdd 0 ibias 0 s3 s2 s1 s0 ib_tc ib_cm ib1 ib2 ib3 ib0 ib4 ib_rdy vref bias
 
 * unused bias outputs into their receivers' diodes
 XDtc  ib_tc  ib_tc  0 0 sg13_hv_nmos w=1u l=20u

@@ -7,7 +7,7 @@
 .include benches/select.inc
 
 * filter
-Xdut  vdd vddc 0 ibias inp inn outp outn k3 k2 k1 k0 ready demkap
+Xdut  vdd vddc 0 ibias inp inn outp outn k3 k2 k1 k0 pd ready demkap
 
 * differential input
 Vsp   sp 0 dc {vcm} ac 0.5

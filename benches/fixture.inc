@@ -15,10 +15,15 @@ Vddc  vddc  0 pwl(0 {vddc*(1-ramp)} {t_core+1n} {vddc*(1-ramp)}
 +                 {t_core+1n+t_core_ramp} {vddc})
 Vload vload 0 3.3
 
-* PTAT reference, 100 nA at 27 C, sunk from the bias tree
-* It follows the vdd ramp, as the receiver's reference would.
-Bref  ibias 0 i=100n*(temper+273.15)/300.15
+* PTAT reference, 100 nA at 27 C, sunk from the bias tree by a mirror
+* A transistor sink, as the receiver's is, so that an opened reference pin
+* in power-down takes the copy into triode with no current. An ideal
+* source would force its current into the open node. The PTAT current
+* follows the vdd ramp, as the receiver's reference would.
+Bref  vload dref i=100n*(temper+273.15)/300.15
 +     *(ramp > 0.5 ? min(time/t_ramp, 1) : 1)
+XMRD  dref  dref 0 0 sg13_hv_nmos w=2u l=40u
+XMRC  ibias dref 0 0 sg13_hv_nmos w=2u l=40u
 
 * 50 kOhm sources
 Rsp   sp inp 50k

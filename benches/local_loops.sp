@@ -39,7 +39,7 @@
 * multiplier with both local loops open, and its bias
 Xmul  inp inn vrefm ib1 ib2 ib3 ib0 ib4 s3 s2 s1 s0 vdd 0 vy vyfb vz vzfb
 +     multiplier_open
-Xbias vdd 0 ibias s3 s2 s1 s0 ib_tc ib_cm ib1 ib2 ib3 ib0 ib4 ib_rdy vref bias
+Xbias vdd 0 ibias 0 s3 s2 s1 s0 ib_tc ib_cm ib1 ib2 ib3 ib0 ib4 ib_rdy vref bias
 Xls3  k3 s3 vddc vdd 0 level_shifter
 Xls2  k2 s2 vddc vdd 0 level_shifter
 Xls1  k1 s1 vddc vdd 0 level_shifter
@@ -83,7 +83,7 @@ Vs23  s23 0 0
 Vs22  s22 0 {vdd}
 Vs21  s21 0 0
 Vs20  s20 0 {vdd}
-Xbia2 vdd 0 ibias2 s23 s22 s21 s20 ib_tc2 ib_cm2 ib12 ib22 ib32 ib02 ib42
+Xbia2 vdd 0 ibias2 0 s23 s22 s21 s20 ib_tc2 ib_cm2 ib12 ib22 ib32 ib02 ib42
 +     ib_rdy2 vref2 bias
 XD2tc ib_tc2  ib_tc2  0 0 sg13_hv_nmos w=1u l=20u
 XD2cm ib_cm2  ib_cm2  0 0 sg13_hv_nmos w=1u l=20u
@@ -92,7 +92,7 @@ XD22  ib22    ib22    0 0 sg13_hv_nmos w=1u l=20u
 XD2rd ib_rdy2 ib_rdy2 0 0 sg13_hv_nmos w=1u l=20u
 
 * second core, outputs held at 1.5 V
-Xcore2 yc zc zc vref2 tc1 tc2 ib02 ib32 ib42 s23 s22 s21 s20 vdd 0 core
+Xcore2 yc zc zc vref2 tc1 tc2 ib02 ib32 ib42 s23 s22 s21 s20 s23 s22 s21 s20 vdd 0 core
 Vtc1  tc1 0 dc 1.5
 Vtc2  tc2 0 dc 1.5
 

@@ -12,7 +12,7 @@
 
 * filter with both loops open
 Xdut  vdd vddc 0 ibias inp inn outp outn fbp fbn vcmfb vcmfb_tc
-+     k3 k2 k1 k0 ready demkap_open
++     k3 k2 k1 k0 pd ready demkap_open
 
 * inputs at the common mode
 Vsp   sp 0 {vcm}

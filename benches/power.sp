@@ -10,7 +10,7 @@
 .include benches/select.inc
 
 * filter
-Xdut  vdd vddc 0 ibias inp inn outp outn k3 k2 k1 k0 ready demkap
+Xdut  vdd vddc 0 ibias inp inn outp outn k3 k2 k1 k0 pd ready demkap
 
 * inputs at the common mode
 Vsp   sp 0 {vcm}

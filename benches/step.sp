@@ -11,7 +11,7 @@
 .param vstep=20m tstep=0.5m
 
 * filter
-Xdut  vdd vddc 0 ibias inp inn outp outn k3 k2 k1 k0 ready demkap
+Xdut  vdd vddc 0 ibias inp inn outp outn k3 k2 k1 k0 pd ready demkap
 
 * differential step through 50 kOhm a side
 Vsp   sp 0 pwl(0 {vcm} {tstep} {vcm} {tstep+1u} {vcm+vstep/2})

@@ -28,9 +28,19 @@ set_input_delay -max $io_delay -clock clk [get_ports analog_ready]
 set_input_delay -min 0.0 -clock clk [get_ports analog_ready]
 set_false_path -hold -from [get_ports analog_ready]
 
+# pd comes from the receiver in the 1.2 V domain, asynchronous to clk, and
+# clears the sequence registers at once through their reset pins. Its
+# release has no removal check. Each register that it releases holds its
+# cleared value at its input until ready_sync rises, except the
+# synchroniser's first stage. It keeps the ordinary input delay, which
+# bounds its recovery check and its wire.
+set_input_delay -max $io_delay -clock clk [get_ports pd]
+set_input_delay -min 0.0 -clock clk [get_ports pd]
+set_false_path -hold -from [get_ports pd]
+
 # host inputs
-set_input_delay -max $io_delay -clock clk [get_ports {k_load k_code[*]}]
-set_input_delay -min 0.0 -clock clk [get_ports {k_load k_code[*]}]
+set_input_delay -max $io_delay -clock clk [get_ports {k_load k_code[*] acquire}]
+set_input_delay -min 0.0 -clock clk [get_ports {k_load k_code[*] acquire}]
 
 # outputs to the level shifters
 set_output_delay -max $io_delay -clock clk [get_ports {k[*] k_clamped}]

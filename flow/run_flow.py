@@ -46,6 +46,11 @@ GATE_FF_PER_UM2 = {"sg13_hv_nmos": 4.65, "sg13_hv_pmos": 4.97}
 ROUTE_FF = 10.0
 SHIFTER = "level_shifter"
 
+# SPICE scale suffixes, case-insensitive, m is milli
+SPICE_SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3,
+                "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9,
+                "p": 1e-12, "f": 1e-15}
+
 # One line per corner and check. Recovery counts as setup, removal as hold.
 TIMING_TCL = """\
 # timing of the routed block at each Liberty corner, written by run_flow.py
@@ -135,21 +140,17 @@ def violations_from_log(text):
 
 
 def route_violations(json_path, log_path):
-    """Violation count from the metrics and the log, which must agree."""
-    counts = {}
-    reasons = []
-    for name, path, reader in (("metrics", json_path, violations_from_json),
-                               ("log", log_path, violations_from_log)):
-        try:
-            counts[name] = reader(read_text(path))
-        except FlowError as error:
-            reasons.append(str(error))
-    if not counts:
-        raise FlowError("; ".join(reasons))
-    if len(set(counts.values())) > 1:
-        raise FlowError(f"route metrics give {counts['metrics']} violations"
-                        f" and the log {counts['log']}")
-    return next(iter(counts.values()))
+    """Violation count from the metrics and the log, which must agree.
+
+    Both files must be present and readable, so that a route stage that
+    stopped early never passes on the one file it left.
+    """
+    metrics = violations_from_json(read_text(json_path))
+    log = violations_from_log(read_text(log_path))
+    if metrics != log:
+        raise FlowError(f"route metrics give {metrics} violations"
+                        f" and the log {log}")
+    return metrics
 
 
 def check_derates(text):
@@ -162,11 +163,27 @@ def check_derates(text):
                             f" {factor}")
 
 
+def spice_um(text):
+    """A SPICE length such as 0.5u, 500n or 5e-7, in um.
+
+    Only a number and one scale suffix are read. A parameter expression or
+    any other letter fails rather than being ignored as ngspice would.
+    """
+    match = re.fullmatch(
+        r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?",
+        text.strip().lower())
+    if not match:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    number, scale = match.groups()
+    return float(number) * SPICE_SCALES[scale or ""] * 1e6
+
+
 def shifter_load_ff(netlist):
     """Load in fF of one level shifter input, from its gates in a netlist.
 
     Sums W x L times the oxide capacitance of every hv MOS in the
-    level_shifter subcircuit whose gate is the subcircuit's first port. A missing subcircuit or gate fails.
+    level_shifter subcircuit whose gate is the subcircuit's first port.
+    A missing subcircuit or gate, or a size that is no SPICE number, fails.
     """
     lines = []
     for line in netlist.splitlines():
@@ -197,11 +214,11 @@ def shifter_load_ff(netlist):
             continue
         sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
         try:
-            width = float(sizes["w"].rstrip("u"))
-            length = float(sizes["l"].rstrip("u"))
+            width = spice_um(sizes["w"])
+            length = spice_um(sizes["l"])
         except (KeyError, ValueError):
             raise FlowError(f"{SHIFTER} gate {words[0]} has no readable"
-                            " w and l in um")
+                            " w and l")
         load += width * length * GATE_FF_PER_UM2[words[5]]
         gates += 1
     if gates == 0:

@@ -199,12 +199,12 @@ lappend xs $vss_riser
 core::trunk $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 core::name vss m5 [lindex $xs 0] $y
 
+# s0 to s3 switch OTA4's groups only
 foreach bit {0 1 2 3} {
     set y [core::low [expr {1 + $bit}]]
-    set a [core::stub lag_lead s$bit $y]
-    set b [core::stub ota_dual s$bit $y]
-    core::trunk $y $a $b
-    core::name s$bit m5 $a $y
+    set x [core::stub ota_dual s$bit $y]
+    core::trunk $y $x $x
+    core::name s$bit m5 $x $y
 }
 
 # OTA4's outp is t2 and its outn t1
@@ -261,6 +261,11 @@ core::port_stub cccii ib ib0
 core::port_stub ota   ib ib3
 core::port_stub ota   inn vz_fb
 core::port_stub ota_dual ib ib4
+
+# C_e section bits
+foreach bit {0 1 2 3} {
+    core::port_stub lag_lead s$bit c$bit
+}
 
 save core
 gds write core_magic.gds

@@ -4,8 +4,9 @@
 # Draws the cell ota_dual of spice/ota_dual.sp from the kit's hv MOS
 # generators. Rows from the top: the pmos diodes and copies in one n-well,
 # six Metal3 buses, the fifteen unit pairs beside the sinks, the unit
-# switches under their pairs, and the tail row turned on its side under the
-# sinks. Metal2 runs vertical and Metal3 horizontal, gate rails are Metal1.
+# switches under their pairs, the tail row turned on its side under the
+# sinks, and the four 100 um bleeds along the bottom edge under the pads.
+# Metal2 runs vertical and Metal3 horizontal, gate rails are Metal1.
 # Ports are Metal3 pads on the bottom edge, vdd on the top edge.
 
 namespace eval ota_dual {
@@ -121,8 +122,15 @@ proc draw {} {
     delete
     select clear
 
+    # bleed gate length and row
+    set lb 100.0
+    set xb 1.4
+    set yb 1.6
+    set pb 1.22
+
     # outline
-    set width  98.4
+    # The bleeds set the width, their gate between the two rings.
+    set width  [expr {$xb + $lb + 2.2}]
     set height 58.7
 
     # row centres
@@ -133,7 +141,7 @@ proc draw {} {
     set xp 49.2
     set yp 47.4
     set ysw 10.25
-    set yt 10.4
+    set yt 10.8
 
     # bus heights
     array set bus [list \
@@ -179,10 +187,22 @@ proc draw {} {
     # sinks: dummy MN3 MN4 MN5 MN2 dummy
     device sink sg13_hv_nmos $xs $ys 0 w 12 l 4 nf 12 guard 0 viagate 0
 
-    # tail on its side: dummy MN1a MN1b MN0 MN1c MN1d dummy
-    for {set i 0} {$i < 7} {incr i} {
-        set xt($i) [expr {$xs + ($i - 3) * 5.34}]
-        device tail_$i sg13_hv_nmos $xt($i) $yt 270 w 4 l 8 nf 1 guard 0 viagate 0
+    # tail on its side: dummy, six MN1 units, MN0, six MN1 units, dummy
+    set tail_units 15
+    set diode 7
+    for {set i 0} {$i < $tail_units} {incr i} {
+        set xt($i) [expr {$xs + ($i - $diode) * 2.69}]
+        device tail_$i sg13_hv_nmos $xt($i) $yt 270 w 1.35 l 8 nf 1 guard 0 viagate 0
+    }
+    set tail_last [expr {$tail_units - 2}]
+
+    # bleeds lying along x, drain at the right end
+    # The generator's end vias would crowd the inp riser, so they are left
+    # out and the drain's via stack is drawn here.
+    for {set k 0} {$k < 4} {incr k} {
+        set ybl($k) [expr {$yb + $k * $pb}]
+        device bleed_$k sg13_hv_nmos [expr {$xb + $lb / 2.0 + 0.34}] $ybl($k) 0 \
+            w 0.3 l $lb nf 1 guard 0 viagate 0 viasrc 0 viadrn 0
     }
 
     # ---------------------------------------------------------------- wells and taps
@@ -200,8 +220,8 @@ proc draw {} {
     rect nwell [expr {$xp - 46.25}] [expr {$yp - 8.9}] [expr {$xp + 46.25}] [expr {$yp + 8.9}]
     ring hvnsd hvnsc [expr {$xp - 45.55}] [expr {$yp - 8.2}] [expr {$xp + 45.55}] [expr {$yp + 8.2}]
 
-    # middle tap to the bottom ring
-    tap hvpsd hvpsc 40.8 0.27 41.4 [expr {$ya + 7.3}]
+    # middle tap, down to above the bleeds
+    tap hvpsd hvpsc 40.8 [expr {$ybl(3) + 1.1}] 41.4 [expr {$ya + 7.3}]
 
     # tap under the pair row, left ring to the middle tap
     # The middle of the row lay at the edge of LU.b's reach otherwise.
@@ -398,33 +418,66 @@ proc draw {} {
     # tail rail, down beside the middle tap to the tail row
     rect m3 [expr {$xsw(0) + 0.28}] [expr {$rail(tail) - 0.25}] 40.05 [expr {$rail(tail) + 0.25}]
     rect m3 39.55 [expr {$rail(0) - 0.25}] 40.05 [expr {$rail(tail) + 0.25}]
-    rect m3 39.55 [expr {$rail(0) - 0.25}] [expr {$xt(5) + 0.3}] [expr {$rail(0) + 0.25}]
+    rect m3 39.55 [expr {$rail(0) - 0.25}] [expr {$xt($tail_last) + 0.3}] [expr {$rail(0) + 0.25}]
 
     # ---------------------------------------------------------------- tail row
 
     # gates joined between neighbours
-    for {set i 1} {$i < 5} {incr i} {
-        rect m1 [expr {$xt($i) + 2.14}] [expr {$yt - 0.5}] \
-            [expr {$xt([expr {$i + 1}]) - 2.14}] [expr {$yt + 0.5}]
+    for {set i 1} {$i < $tail_last} {incr i} {
+        rect m1 [expr {$xt($i) + 0.815}] [expr {$yt - 0.5}] \
+            [expr {$xt([expr {$i + 1}]) - 0.815}] [expr {$yt + 0.5}]
     }
 
     # MN0 diode
-    rect m1 [expr {$xt(3) + 1.63}] [expr {$yt - 4.34}] [expr {$xt(3) + 2.3}] $yt
+    rect m1 [expr {$xt($diode) + 0.4}] [expr {$yt - 4.34}] [expr {$xt($diode) + 0.975}] $yt
 
     # dummies, gate and strips to vss
-    rect m1 [expr {$xt(0) - 2.3}] [expr {$yt - 4.34}] [expr {$xt(0) - 1.63}] [expr {$yt + 4.34}]
-    rect m1 [expr {$xt(6) + 1.63}] [expr {$yt - 4.34}] [expr {$xt(6) + 2.3}] [expr {$yt + 4.34}]
+    set left_dummy $xt(0)
+    set right_dummy $xt([expr {$tail_units - 1}])
+    rect m1 [expr {$left_dummy - 0.975}] [expr {$yt - 4.34}] \
+        [expr {$left_dummy - 0.4}] [expr {$yt + 4.34}]
+    rect m1 [expr {$right_dummy + 0.4}] [expr {$yt - 4.34}] \
+        [expr {$right_dummy + 0.975}] [expr {$yt + 4.34}]
 
-    for {set i 0} {$i < 7} {incr i} {
+    for {set i 0} {$i < $tail_units} {incr i} {
         set x $xt($i)
         # source up to the tap under the sinks
         rect m2 [expr {$x - 0.15}] [expr {$yt + 4.09}] [expr {$x + 0.15}] [expr {$ys - 7.7}]
         via1 $x [expr {$ys - 7.7}]
         # drain down to the tail rail
-        if {$i in {1 2 4 5}} {
+        if {$i > 0 && $i < $tail_units - 1 && $i != $diode} {
             rect m2 [expr {$x - 0.15}] [expr {$rail(0) - 0.16}] [expr {$x + 0.15}] [expr {$yt - 4.09}]
             via2 $x $rail(0)
         }
+    }
+
+    # ---------------------------------------------------------------- bleeds
+
+    # g0 leaves unit 7's source riser on a track under the group buses
+    set gy(0) [expr {$gbus(1) - 1.0}]
+    via2 [pair_strip 15] $gy(0)
+    foreach bit {1 2 3} {
+        set gy($bit) $gbus($bit)
+    }
+
+    # drains up the right strip to their group tracks
+    # Each drain reaches its riser on Metal3 right of the outp pad.
+    set xd [expr {$xb + $lb + 0.79}]
+    for {set k 0} {$k < 4} {incr k} {
+        set y $ybl($k)
+        set xr [expr {98.9 + $k * 0.6}]
+        # source to the left ring
+        rect m1 0.5 [expr {$y - 0.105}] [expr {$xb + 0.28}] [expr {$y + 0.105}]
+        # drain via stack, Metal2 long enough for its least area
+        rect m1 [expr {$xb + $lb + 0.4}] [expr {$y - 0.105}] [expr {$xd + 0.16}] [expr {$y + 0.105}]
+        via1 $xd $y
+        rect m2 [expr {$xd - 0.16}] [expr {$y - 0.25}] [expr {$xd + 0.16}] [expr {$y + 0.25}]
+        via2 $xd $y
+        rect m3 [expr {$xr - 0.16}] [expr {$y - 0.15}] $xd [expr {$y + 0.15}]
+        via2 $xr $y
+        rect m2 [expr {$xr - 0.1}] $y [expr {$xr + 0.1}] $gy($k)
+        via2 $xr $gy($k)
+        rect m3 [pair_strip 15] [expr {$gy($k) - 0.15}] $xr [expr {$gy($k) + 0.15}]
     }
 
     # ---------------------------------------------------------------- ports
@@ -464,10 +517,14 @@ proc draw {} {
     rect m2 [expr {$x - 0.15}] 0.4 [expr {$x + 0.15}] $rail(0)
     pad s0 [expr {$x - 1.0}] 0
 
-    # ib from the gate link of MN0 and MN1c
-    set x [expr {($xt(3) + $xt(4)) / 2.0}]
+    # ib from the gate link of MN0 and its right neighbour, down past the
+    # bleeds' top gate contacts
+    set x [expr {($xt($diode) + $xt([expr {$diode + 1}])) / 2.0}]
     via1 $x $yt
     rect m2 [expr {$x - 0.15}] 0.4 [expr {$x + 0.15}] [expr {$yt + 0.16}]
+    for {set k 0} {$k < 4} {incr k} {
+        via1 $x [expr {$ybl($k) + 0.37}]
+    }
     pad ib [expr {$x - 1.0}] 0
 
     # vss on the bottom ring

@@ -2,29 +2,42 @@
 # rule_margins.py   least margins to LU.b and wide-line spacings
 # ----------------------------------------------------------------------------
 """Reads a built GDS and prints, as 'name = value' lines, the least margin
-to the latch-up rule LU.b and to the spacing beside wide lines on Metal1 to
-Metal5 and TopMetal2. A margin of at least 0 meets the rule.
+to the latch-up rule LU.b and, on Metal1 to Metal5 and TopMetal2, the lines
+wide enough for a wide-line spacing rule, the spacings beside them under
+that rule, and the least margin to it. A margin of at least 0 meets the rule.
+A layer with no such line has no margin, so only its counts are printed.
+
+Layer numbers come from the kit's KLayout layer properties, by layer name.
+A name the file lacks fails, as does a file that cannot be read.
 
 With --netlist, the GDS must be the layout that the netlist was extracted
 from: its top cell names a subcircuit there, and every port of that
 subcircuit is a label of the top cell. A stale GDS then fails instead of
 giving another layout's margins."""
 
+import argparse
+import os
 import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
 
 import klayout.db as db
 
-ACTIV   = (1, 0)
-CONT    = (6, 0)
-PSD     = (14, 0)
-NWELL   = (31, 0)
+# kit layer properties, under $PDK_ROOT
+KIT_LAYERS = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+# layer names in the kit's file
+ACTIV   = "Activ.drawing"
+CONT    = "Cont.drawing"
+PSD     = "pSD.drawing"
+NWELL   = "NWell.drawing"
 METALS  = {
-    "metal1":    (8, 0),
-    "metal2":    (10, 0),
-    "metal3":    (30, 0),
-    "metal4":    (50, 0),
-    "metal5":    (67, 0),
-    "topmetal2": (134, 0),
+    "metal1":    "Metal1.drawing",
+    "metal2":    "Metal2.drawing",
+    "metal3":    "Metal3.drawing",
+    "metal4":    "Metal4.drawing",
+    "metal5":    "Metal5.drawing",
+    "topmetal2": "TopMetal2.drawing",
 }
 
 # LU.b, N+ outside a well to the nearest substrate tie
@@ -49,6 +62,48 @@ LOOK_UM = 2.0
 
 class MarginError(Exception):
     pass
+
+
+def kit_layer_file():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MarginError("PDK_ROOT is not set, so the kit's layer map is unknown")
+    return Path(root) / KIT_LAYERS
+
+
+def read_layer_map(path):
+    """Layer name to (layer, datatype) from a KLayout .lyp file."""
+    try:
+        tree = ElementTree.parse(path)
+    except (OSError, ElementTree.ParseError) as error:
+        raise MarginError(f"layer map {path}: {error}") from None
+    layers = {}
+    for properties in tree.getroot().iter("properties"):
+        name = properties.findtext("name")
+        source = properties.findtext("source")
+        if not name or not source:
+            continue
+        # source reads LAYER/DATATYPE, sometimes with @N after it
+        numbers = source.split("@")[0].strip().split("/")
+        try:
+            pair = (int(numbers[0]), int(numbers[1]))
+        except (IndexError, ValueError):
+            raise MarginError(f"layer map {path}: {name} has source '{source}'") from None
+        if layers.get(name, pair) != pair:
+            raise MarginError(f"layer map {path}: {name} given twice")
+        layers[name] = pair
+    if not layers:
+        raise MarginError(f"layer map {path} names no layer")
+    return layers
+
+
+def layer_numbers(layer_map):
+    """The numbers of every layer that the script reads, from the map."""
+    wanted = [ACTIV, CONT, PSD, NWELL, *METALS.values()]
+    missing = [name for name in wanted if name not in layer_map]
+    if missing:
+        raise MarginError(f"layer map lacks {', '.join(missing)}")
+    return {name: layer_map[name] for name in wanted}
 
 
 def region(layout, cell, pair):
@@ -87,11 +142,11 @@ def farthest_from(target, source, dbu):
     return high
 
 
-def latchup_margin(layout, cell):
-    activ = region(layout, cell, ACTIV)
-    psd   = region(layout, cell, PSD)
-    nwell = region(layout, cell, NWELL)
-    cont  = region(layout, cell, CONT)
+def latchup_margin(layout, cell, numbers):
+    activ = region(layout, cell, numbers[ACTIV])
+    psd   = region(layout, cell, numbers[PSD])
+    nwell = region(layout, cell, numbers[NWELL])
+    cont  = region(layout, cell, numbers[CONT])
     nplus = activ - psd - nwell
     ties  = ((activ & psd) - nwell).interacting(cont)
     if nplus.is_empty():
@@ -106,15 +161,18 @@ def wider_than(shapes, width_um, dbu):
     return shapes.sized(-half).sized(half) & shapes
 
 
-def wide_margin(layout, cell, name):
-    shapes = region(layout, cell, METALS[name])
-    least = LOOK_UM
+def wide_margin(layout, cell, name, numbers):
+    """Least margin (None without wide lines), wide lines and violations."""
+    shapes = region(layout, cell, numbers[METALS[name]])
+    least = None
     lines = 0
+    violations = 0
     for width_um, run_um, space_um in WIDE_RULES[name]:
         wide = wider_than(shapes, width_um, layout.dbu)
         lines += wide.count()
         if wide.is_empty():
             continue
+        least = LOOK_UM if least is None else least
         reach = int(round((space_um + LOOK_UM) / layout.dbu))
         run = int(round(run_um / layout.dbu)) + 1
         # Spacings of every shape, notches too, kept where one side is wide.
@@ -124,8 +182,11 @@ def wide_margin(layout, cell, name):
             if ((db.Edges(pair.first) & wide_edges).is_empty()
                     and (db.Edges(pair.second) & wide_edges).is_empty()):
                 continue
-            least = min(least, pair.distance() * layout.dbu - space_um)
-    return least, lines
+            margin = pair.distance() * layout.dbu - space_um
+            least = min(least, margin)
+            if margin < 0:
+                violations += 1
+    return least, lines, violations
 
 
 def check_netlist(layout, cell, netlist):
@@ -150,7 +211,9 @@ def check_netlist(layout, cell, netlist):
         raise MarginError(f"ports {' '.join(missing)} of {cell.name} have no label in the GDS")
 
 
-def measure(path, netlist=None):
+def measure(path, netlist=None, layers=None):
+    """Figures of one GDS, with layer numbers from the given .lyp file."""
+    numbers = layer_numbers(read_layer_map(layers or kit_layer_file()))
     layout = db.Layout()
     try:
         layout.read(path)
@@ -162,25 +225,25 @@ def measure(path, netlist=None):
     cell = tops[0]
     if netlist is not None:
         check_netlist(layout, cell, netlist)
-    figures = {"lub_margin_um": latchup_margin(layout, cell)}
+    figures = {"lub_margin_um": latchup_margin(layout, cell, numbers)}
     for name in METALS:
-        margin, lines = wide_margin(layout, cell, name)
-        figures[f"{name}_wide_margin_um"] = margin
+        margin, lines, violations = wide_margin(layout, cell, name, numbers)
         figures[f"{name}_wide_lines"] = lines
+        figures[f"{name}_wide_violations"] = violations
+        if margin is not None:
+            figures[f"{name}_wide_margin_um"] = margin
     return figures
 
 
 def main(argv):
-    arguments = argv[1:]
-    netlist = None
-    if len(arguments) == 3 and arguments[1] == "--netlist":
-        netlist = arguments[2]
-        arguments = arguments[:1]
-    if len(arguments) != 1:
-        print("usage: rule_margins.py CELL.gds [--netlist CELL.spice]", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="rule_margins.py",
+                                     description="least margins to LU.b and wide-line spacings")
+    parser.add_argument("gds")
+    parser.add_argument("--netlist", help="extracted netlist the GDS must match")
+    parser.add_argument("--layers", help="KLayout .lyp layer map, the kit's by default")
+    arguments = parser.parse_args(argv[1:])
     try:
-        figures = measure(arguments[0], netlist)
+        figures = measure(arguments.gds, arguments.netlist, arguments.layers)
     except MarginError as error:
         print(f"rule_margins: {error}", file=sys.stderr)
         return 1

@@ -22,8 +22,26 @@ VCM_BAND_V = 15e-3
 MILLI = 1e-3
 # ngspice with XSPICE can store its first point a few ns after 0
 START_TOLERANCE_S = 1e-6
-# ngspice with XSPICE can store its first point a few ns after 0
-START_TOLERANCE_S = 1e-6
+
+
+def band_exits(time, positive, negative, tail_start, record):
+    """Last exits of vod and vcm from their bands round their final values.
+
+    An output that never leaves its band gives None.
+    """
+    tail = time >= tail_start
+    instants = []
+    for label, values, band in (("vod", positive - negative, VOD_BAND_V),
+                                ("vcm", 0.5 * (positive + negative),
+                                 VCM_BAND_V)):
+        final = window_mean(time, values, tail_start)
+        moves = float(np.ptp(values[tail]))
+        if moves > band:
+            raise MeasureError(
+                f"{label} moves {moves:g} V in the last 5% of the {record}, "
+                f"band is {band:g} V, not settled")
+        instants.append(last_exit(time, values - final, band))
+    return instants
 
 
 def startup_time(time, positive, negative):
@@ -31,21 +49,8 @@ def startup_time(time, positive, negative):
     if not 0 <= time[0] <= START_TOLERANCE_S:
         raise MeasureError(
             f"record starts at {time[0]:g} s, not at the supply ramp (0 s)")
-    differential = positive - negative
-    common = 0.5 * (positive + negative)
     tail_start = time[-1] - WINDOW * (time[-1] - time[0])
-    tail = time >= tail_start
-
-    instants = []
-    for label, values, band in (("vod", differential, VOD_BAND_V),
-                                ("vcm", common, VCM_BAND_V)):
-        final = window_mean(time, values, tail_start)
-        moves = float(np.ptp(values[tail]))
-        if moves > band:
-            raise MeasureError(
-                f"{label} moves {moves:g} V in the last 5% of the record, "
-                f"band is {band:g} V, not settled")
-        instants.append(last_exit(time, values - final, band))
+    instants = band_exits(time, positive, negative, tail_start, "record")
     if all(instant is None for instant in instants):
         raise MeasureError(
             "outputs never leave their bands, so the record does not show "

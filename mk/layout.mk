@@ -7,7 +7,6 @@
 # checks the log and the GDS as well as the exit status.
 
 MAGIC        ?= magic
-PDK_ROOT     ?= /opt/pdk
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR   := build/layout
 CORE_GDS     := $(LAYOUT_DIR)/core.gds

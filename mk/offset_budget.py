@@ -1,22 +1,23 @@
 # ----------------------------------------------------------------------------
 # mk/offset_budget.py   output offset by block, mismatch on in one
 # ----------------------------------------------------------------------------
-"""Offset budget of demkap by block, written as a generated document.
+"""Offset budget of demkap by block, recorded from signoff's own tables.
 
 Each entry is a copy of the project under the output folder in which every
 kit device outside the entry's own netlist file carries mm_ok=0, the kit's
 instance switch that removes the device's mismatch draw. The offset bench
-then runs in the copy over the offset rows' own seeds at tt. Entry 'all'
-switches nothing off, entry 'none' switches off every device and leaves the
-systematic offset. The product files are only read.
+then runs in the copy through `signoff sim CONFIG offset --corner tt` over
+the offset rows' own seeds. Entry 'all' switches nothing off, entry 'none'
+switches off every device and leaves the systematic offset. The product
+files are only read.
 
-Figures come from each seed's ngspice log and are checked against the
-mismatch summary that signoff sim prints. Anything that does not parse
-stops the run with an error.
+The record takes each entry's spec/table.md, spec/values.csv and printed
+output as signoff wrote them. The script computes no figure of its own. It checks only that
+the netlist ngspice read carries the switches, and that signoff left a
+table with rows.
 """
 
 import argparse
-import math
 import os
 import re
 import shutil
@@ -25,25 +26,20 @@ import sys
 import time
 import tomllib
 from dataclasses import dataclass
-from decimal import Decimal
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 # The schematic view, because mm_ok=0 written into the schematic files never
 # reaches an extracted netlist.
-CONFIG = "signoff/views/schematic.toml"
+CONFIG = "records/views/schematic.toml"
 BENCH = "offset"
 CORNER = "tt"
-K50 = "offset_mv"
-K100 = "offset_k100_mv"
-RAIL_MV = 500.0
-COPIED = ("signoff", "spice", "benches", "measure")
+# signoff's output folder inside each copy
+RUN_FOLDER = "build/offset-budget"
+COPIED = ("signoff", "records", "spice", "benches", "measure")
 NETLISTS = (("spice", "*.sp"), ("benches", "*.sp"), ("benches", "*.inc"))
 SWITCH = "mm_ok=0"
 KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class BudgetError(Exception):
@@ -258,29 +254,6 @@ def config_cells(root):
             if "schematic" in cell]
 
 
-def seed_count(root):
-    """Samples of the rows on the bench's figures, which must agree."""
-    counts = set()
-    pending = [CONFIG]
-    seen = set()
-    while pending:
-        name = pending.pop()
-        if name in seen:
-            continue
-        seen.add(name)
-        with open(root / name, "rb") as handle:
-            config = tomllib.load(handle)
-        for row in config.get("spec", []):
-            if row.get("figure", "").startswith(BENCH + ".") and "samples" in row:
-                counts.add(int(row["samples"]))
-        include = config.get("include", [])
-        pending += [include] if isinstance(include, str) else include
-    if len(counts) != 1:
-        raise BudgetError(
-            f"rows on {BENCH} figures give sample counts {sorted(counts)}")
-    return counts.pop()
-
-
 def entries(project):
     """'all', one entry a block file, the bench fixture, then 'none'."""
     every = frozenset(project.devices)
@@ -348,132 +321,23 @@ def prepare(project, entry, folder):
 
 # ------------------------------------------------------------- runs
 
-def simulate(signoff, folder, extra=()):
-    """signoff sim of the offset bench in the copy, its log and seconds."""
-    command = [signoff, "sim", CONFIG, BENCH, "--corner", CORNER, *extra]
+def simulate(signoff, folder, jobs=None):
+    """signoff sim of the offset bench in the copy, its output and seconds."""
+    command = [signoff, "sim", CONFIG, BENCH, "--corner", CORNER,
+               "--out", RUN_FOLDER]
+    if jobs:
+        command += ["-j", str(jobs)]
     start = time.monotonic()
     with open(folder / "sim.log", "w") as log:
         status = subprocess.run(command, cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
     seconds = time.monotonic() - start
-    text = (folder / "sim.log").read_text()
-    # Exit 1 is a row missed or, in entry none, not measured, and the
-    # figures still stand. Anything else is a failed run.
+    # Exit 1 is a row missed or not measured, which signoff's table shows.
+    # Anything else is a run that did not finish.
     if status not in (0, 1):
-        raise BudgetError(
-            f"{' '.join(command)} in {folder} exited {status}:\n{text}")
-    return text, seconds
-
-
-def figures_of_log(text, names, where):
-    """Each named figure printed once as 'name = number', else absent."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(rf"\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if not re.fullmatch(NUMBER, value):
-            raise BudgetError(f"{where}: {name} = {value} is not a number")
-        if name in found:
-            raise BudgetError(f"{where}: {name} printed twice")
-        found[name] = float(value)
-        if not math.isfinite(found[name]):
-            raise BudgetError(f"{where}: {name} is {value}")
-    return found
-
-
-def sample_figures(runs, count, names):
-    """Figures by seed from the sample folders tt_sample_1..count."""
-    folders = sorted(runs.glob(f"{CORNER}_sample_*"))
-    seeds = sorted(int(path.name.rsplit("_", 1)[1]) for path in folders)
-    if seeds != list(range(1, count + 1)):
-        raise BudgetError(f"{runs}: sample folders {seeds}, "
-                          f"expected 1 to {count}")
-    result = {}
-    for seed in seeds:
-        folder = runs / f"{CORNER}_sample_{seed}"
-        deck = (folder / "run.sp").read_text()
-        match = re.search(r"^\.option\s+seed=(\d+)", deck, re.MULTILINE)
-        if not match or int(match.group(1)) != seed:
-            raise BudgetError(f"{folder}/run.sp does not set seed {seed}")
-        log = folder / "run.log"
-        if not log.is_file():
-            raise BudgetError(f"{log} not found")
-        result[seed] = figures_of_log(log.read_text(), names, log)
-    return result
-
-
-def summary(text, names):
-    """least, greatest and sigma of each figure from the mismatch line.
-
-    signoff sim prints 'offset tt mismatch: name=A..B(sigma S), ...'.
-    """
-    lines = [line for line in text.splitlines()
-             if line.startswith(f"{BENCH} {CORNER} mismatch:")]
-    if len(lines) != 1:
-        raise BudgetError(
-            f"{len(lines)} '{BENCH} {CORNER} mismatch:' lines in signoff output")
-    result = {}
-    for name in names:
-        match = re.search(
-            rf"\b{name}=({NUMBER})(?:\.\.({NUMBER}))?"
-            rf"(?:\(sigma ({NUMBER})\))?(?=,|\s*$)", lines[0])
-        if not match:
-            continue
-        least, greatest, sigma = match.groups()
-        result[name] = (least, least if greatest is None else greatest, sigma)
-    return result
-
-
-def nominal_figures(text, names):
-    """Figures of the 'offset tt:' line of a run without samples."""
-    lines = [line for line in text.splitlines()
-             if line.startswith(f"{BENCH} {CORNER}: ")]
-    if len(lines) != 1:
-        raise BudgetError(
-            f"{len(lines)} '{BENCH} {CORNER}:' lines in signoff output")
-    result = {}
-    for name in names:
-        match = re.search(rf"\b{name}=(\S+?)(?:,|$)", lines[0])
-        if not match:
-            continue
-        if not re.fullmatch(NUMBER, match.group(1)):
-            raise BudgetError(f"{name}={match.group(1)} is not one number")
-        result[name] = float(match.group(1))
-    return result
-
-
-def agrees(printed, value):
-    """Value within half a unit of the printed text's last digit.
-
-    signoff prints ranges to 5 significant digits and sigmas to 3.
-    """
-    step = 10.0 ** Decimal(printed).as_tuple().exponent
-    return abs(float(printed) - value) <= 0.5 * step * (1 + 1e-9)
-
-
-def check_summary(printed, figures, where):
-    """Per-seed figures against the mismatch line of signoff sim."""
-    for name in (K50, K100):
-        values = [seed[name] for seed in figures.values() if name in seed]
-        if not values:
-            if name in printed:
-                raise BudgetError(f"{where}: signoff prints {name}, "
-                                  f"no seed log holds it")
-            continue
-        if name not in printed:
-            raise BudgetError(f"{where}: no {name} in the mismatch line")
-        least, greatest, sigma = printed[name]
-        if not (agrees(least, min(values)) and agrees(greatest, max(values))):
-            raise BudgetError(
-                f"{where}: {name} spans {min(values):g}..{max(values):g} "
-                f"in the seed logs, {least}..{greatest} in signoff's line")
-        if sigma is not None and len(values) > 1:
-            own = float(np.std(values, ddof=1))
-            if not agrees(sigma, own):
-                raise BudgetError(f"{where}: {name} sigma {own:g} from the "
-                                  f"seed logs, {sigma} in signoff's line")
+        raise BudgetError(f"{' '.join(command)} in {folder} exited {status}, "
+                          f"see {folder / 'sim.log'}")
+    return seconds
 
 
 def check_switches(project, entry, runs):
@@ -513,96 +377,34 @@ def check_switches(project, entry, runs):
         raise BudgetError(f"{folder}: no device of {entry.name} simulated")
 
 
-# ------------------------------------------------------------- figures
+def collect(spec, printed, tables, name):
+    """Copy signoff's table, values and output of one entry.
 
-@dataclass
-class Result:
-    entry: Entry
-    figures: dict
-    seconds: float
-
-    def values(self, name):
-        return [seed[name] for seed in self.figures.values() if name in seed]
-
-    def missing(self, name):
-        return [s for s, seed in sorted(self.figures.items()) if name not in seed]
-
-    def railed(self):
-        return [s for s, seed in sorted(self.figures.items())
-                if K100 in seed and abs(seed[K100]) > RAIL_MV]
-
-    def sigma(self):
-        values = self.values(K50)
-        return float(np.std(values, ddof=1)) if len(values) > 1 else None
-
-
-def millivolts(value):
-    if value is None:
-        return "no figure"
-    text = f"{value:.2f}"
-    return text.replace("-", "\u2212") if text.startswith("-") else text
+    Returns the table and the output. A missing file, or a table without a
+    row, fails. Entry none gives no values, since signoff judges no row whose
+    samples all agree, and its output then holds the systematic offset.
+    """
+    table_path = spec / "table.md"
+    values_path = spec / "values.csv"
+    for path in (table_path, values_path, printed):
+        if not path.is_file():
+            raise BudgetError(f"{path} not found")
+    table = table_path.read_text()
+    rows = [line for line in table.splitlines() if line.startswith("|")]
+    if len(rows) < 3:
+        raise BudgetError(f"{table_path} holds no row")
+    tables.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(table_path, tables / f"{name}.table.md")
+    shutil.copyfile(values_path, tables / f"{name}.values.csv")
+    shutil.copyfile(printed, tables / f"{name}.log")
+    return table, printed.read_text()
 
 
-def seeds(numbers):
-    return ", ".join(str(n) for n in numbers)
+# ------------------------------------------------------------- record
 
-
-def table(results):
-    sigma_all = results[0].sigma() if results[0].entry.name == "all" else None
-    head = ("| entry | mismatch on in | sigma k = 50 (mV) | share of the "
-            "variance | mean k = 50 (mV) | seeds without a k = 50 figure | "
-            "least to greatest k = 100 (mV) | seeds railed or without a "
-            "k = 100 figure |\n|---|---|---|---|---|---|---|---|\n")
-    rows = []
-    for result in results:
-        sigma = result.sigma()
-        values50 = result.values(K50)
-        values100 = result.values(K100)
-        share = "no figure"
-        if sigma is not None and sigma_all:
-            share = f"{100 * sigma ** 2 / sigma_all ** 2:.0f}%"
-        mean = float(np.mean(values50)) if values50 else None
-        spread = "no figure"
-        if values100:
-            spread = (f"{millivolts(min(values100))} to "
-                      f"{millivolts(max(values100))}")
-        missing50 = result.missing(K50)
-        railed = result.railed()
-        missing100 = result.missing(K100)
-        count = len(railed) + len(missing100)
-        parts = []
-        if railed:
-            parts.append(f"railed {seeds(railed)}")
-        if missing100:
-            parts.append(f"no figure {seeds(missing100)}")
-        outside = f"{count} ({', '.join(parts)})" if parts else "0"
-        rows.append(
-            f"| {result.entry.name} | {result.entry.about} | "
-            f"{millivolts(sigma)} | {share} | {millivolts(mean)} | "
-            f"{seeds(missing50) if missing50 else 'none'} | {spread} | "
-            f"{outside} |\n")
-    return head + "".join(rows)
-
-
-def superposition(every, blocks, none):
-    """Correlation over seeds of all - none with the sum of block - none."""
-    seeds = [seed for seed in every.figures
-             if all(K50 in r.figures[seed] for r in [every, none, *blocks])]
-    if len(seeds) < 3 or not blocks:
-        return None
-    base = np.array([none.figures[seed][K50] for seed in seeds])
-    whole = np.array([every.figures[seed][K50] for seed in seeds]) - base
-    parts = sum(np.array([r.figures[seed][K50] for seed in seeds]) - base
-                for r in blocks)
-    if np.std(whole) == 0 or np.std(parts) == 0:
-        return None
-    return float(np.corrcoef(whole, parts)[0, 1])
-
-
-def document(results, count, run_name, command, nominal, commit, changed):
-    blocks = [r for r in results if r.entry.name not in ("all", "none")]
-    none = [r for r in results if r.entry.name == "none"]
-    sigmas = [r.sigma() for r in blocks]
+def document(entries_run, run_name, command, commit, changed, tables):
+    """The record, with each entry's table as signoff wrote it."""
+    tables_text = tables.as_posix()
     lines = [
         "<!-- ------------------------------------------------------------------------\n",
         "     offset_budget.md   output offset by block at typical\n",
@@ -622,52 +424,48 @@ def document(results, count, run_name, command, nominal, commit, changed):
         "and entry none removes every draw, which leaves the systematic "
         "offset.\n",
         "\n",
-        "## 2 Results\n",
+        "## 2 Run\n",
         "\n",
-        f"The figures come from run {run_name}, `{command}`, on the "
-        f"schematic at the typical corner over {count} mismatch seeds, the "
-        "seeds of the specification's offset row. The project files are those "
-        f"of commit {commit}"
+        f"This is run {run_name}, made by `{command}`. Each entry ran "
+        f"`signoff sim {CONFIG} {BENCH} --corner {CORNER}` in a copy of the "
+        "project with its switches, on the schematic at the typical corner "
+        "over the seeds of the specification's offset rows. The project "
+        f"files are those of commit {commit}"
         f"{', with changes not yet committed' if changed else ''}. "
-        "The table gives, for each "
-        "entry, the sigma and the mean of the offset at k = 50, its share of "
-        "the variance of entry all, and the least and greatest offset at "
-        f"k = 100 with the seeds that ran beyond {RAIL_MV / 1000:.1f} V or "
-        "printed no figure. A seed without a figure counts in no sigma, mean "
-        "or spread.\n",
+        "Every figure below is signoff's own, from the spec/table.md that "
+        "it left for the entry and from what it printed. Both are kept as "
+        f"{tables_text}/ENTRY.table.md and {tables_text}/ENTRY.log, beside "
+        f"its spec/values.csv as {tables_text}/ENTRY.values.csv. signoff "
+        "judges no row whose samples all give the same figure, so entry "
+        "none has its systematic offset only in what signoff printed.\n",
         "\n",
-        table(results),
+        "The entries are listed below with the netlist files whose "
+        "mismatch each keeps.\n",
         "\n",
+        "| entry | mismatch on in | files |\n",
+        "|---|---|---|\n",
     ]
-    every = [r for r in results if r.entry.name == "all"]
-    if every and sigmas and all(s is not None for s in sigmas):
-        total = math.sqrt(sum(s ** 2 for s in sigmas))
-        lines.append(
-            f"The block sigmas at k = 50 add in quadrature to "
-            f"{millivolts(total)} mV, against {millivolts(every[0].sigma())} "
-            "mV for entry all. The two agree only as far as the blocks act "
-            "independently and linearly, and each sigma from "
-            f"{count} seeds carries a relative standard error of about "
-            f"{100 / math.sqrt(2 * (count - 1)):.0f}%.\n")
-    r = superposition(every[0], blocks, none[0]) if every and none else None
-    if r is not None:
-        verdict = (
-            "An entry's seeds therefore do not repeat entry all's draws, and "
-            "entries compare only by their statistics." if r < 0.9 else
-            "The entries' seeds thus repeat entry all's draws closely.")
-        lines.append(
-            "\nSeed by seed, the block offsets less the systematic one sum "
-            f"to a figure whose correlation with entry all's is {r:.2f}. "
-            f"{verdict}\n")
-    if none:
-        systematic = none[0].figures[1]
-        lines.append(
-            "\nEntry none runs the kit's mismatch models with every draw "
-            f"removed and gives {millivolts(systematic.get(K50))} mV at "
-            f"k = 50 and {millivolts(systematic.get(K100))} mV at k = 100. "
-            "The plain typical models, without samples, give "
-            f"{millivolts(nominal.get(K50))} mV and "
-            f"{millivolts(nominal.get(K100))} mV.\n")
+    for entry, _, _ in entries_run:
+        files = ("every file" if entry.name == "all"
+                 else ", ".join(sorted(entry.keep)) or "none")
+        lines.append(f"| {entry.name} | {entry.about} | {files} |\n")
+    lines += ["\n", "## 3 Tables by entry\n"]
+    for number, (entry, table, printed) in enumerate(entries_run, start=1):
+        lines += [
+            "\n",
+            f"### 3.{number} {entry.name}\n",
+            "\n",
+            f"signoff's table for entry {entry.name}, mismatch on in "
+            f"{entry.about}, is given below.\n",
+            "\n",
+            table if table.endswith("\n") else table + "\n",
+            "\n",
+            "signoff printed the lines below for the entry.\n",
+            "\n",
+            "```\n",
+            printed if printed.endswith("\n") else printed + "\n",
+            "```\n",
+        ]
     return "".join(lines)
 
 
@@ -677,55 +475,16 @@ def log(text):
     print(f"offset-budget: {text}", flush=True)
 
 
-def snapshot(out, reuse):
+def snapshot(out):
     """The copied netlists, their commit and whether they differ from it.
 
     Every entry copies this one snapshot, since the netlists may change
     while the entries run.
     """
     source = out / "source"
-    record = source / "version.txt"
-    if reuse:
-        if not record.is_file():
-            raise BudgetError(f"{record} not found, run without --reuse")
-        words = record.read_text().split()
-        if len(words) != 2 or words[1] not in ("clean", "changed"):
-            raise BudgetError(f"{record}: expected 'COMMIT clean|changed'")
-        return source, words[0], words[1] == "changed"
     commit, changed = version(ROOT)
     copy_project(ROOT, source)
-    record.write_text(f"{commit} {'changed' if changed else 'clean'}\n")
     return source, commit, changed
-
-
-def run_entry(args, project, entry, folder, extra=()):
-    """signoff output of one copy, run now or, with --reuse, before."""
-    if args.reuse:
-        if not (folder / "sim.log").is_file():
-            raise BudgetError(f"{folder}/sim.log not found")
-        return (folder / "sim.log").read_text(), None
-    log(f"{entry.name}: copy in {folder.relative_to(ROOT)}")
-    prepare(project, entry, folder)
-    return simulate(args.signoff, folder, extra)
-
-
-def measure_entry(project, entry, folder, text, seconds, count):
-    """Checked figures by seed of one entry."""
-    runs = list(folder.glob(f"build/signoff/*.sim.{BENCH}/spec/{BENCH}"))
-    if len(runs) != 1:
-        raise BudgetError(f"{folder}: {len(runs)} run folders of {BENCH}")
-    check_switches(project, entry, runs[0])
-    figures = sample_figures(runs[0], count, (K50, K100))
-    check_summary(summary(text, (K50, K100)), figures, folder / "sim.log")
-    result = Result(entry, figures, seconds or 0.0)
-    if entry.name == "none":
-        for name in (K50, K100):
-            values = result.values(name)
-            if values and max(values) != min(values):
-                raise BudgetError(
-                    f"entry none: {name} spans {min(values):g} to "
-                    f"{max(values):g}, mm_ok=0 left a mismatch draw")
-    return result
 
 
 def main(argv=None):
@@ -733,29 +492,30 @@ def main(argv=None):
     arguments.add_argument("--out", default="build/offset-budget",
                            help="folder of the copies")
     arguments.add_argument("--doc", default="doc/offset_budget.md",
-                           help="generated document, written only when "
-                           "every entry ran")
-    arguments.add_argument("--run-name", default="B1")
+                           help="record, written only when every entry ran")
+    arguments.add_argument("--tables", default="doc/offset_budget",
+                           help="folder for signoff's table and values of "
+                           "each entry")
+    arguments.add_argument("--run-name", default="B2")
     arguments.add_argument("--command", default="make offset-budget",
-                           help="command named in the document")
+                           help="command named in the record")
     arguments.add_argument("--signoff", default="signoff")
+    arguments.add_argument("--jobs", type=int,
+                           help="cores for signoff sim, its own default if unset")
     arguments.add_argument("--entries",
-                           help="comma-separated entries to run, for a trial")
-    arguments.add_argument("--reuse", action="store_true",
-                           help="read the copies of the last run again, "
-                           "simulate nothing")
+                           help="comma-separated entries to run, for a trial "
+                           "that writes no record")
     args = arguments.parse_args(argv)
 
     try:
-        if not args.reuse and shutil.which(args.signoff) is None:
+        if shutil.which(args.signoff) is None:
             raise BudgetError(f"{args.signoff} not found")
         pdk = os.environ.get("PDK_ROOT")
         if not pdk:
             raise BudgetError("PDK_ROOT is not set")
         out = ROOT / args.out
-        source, commit, changed = snapshot(out, args.reuse)
+        source, commit, changed = snapshot(out)
         project = Project.read(source, kit_devices(Path(pdk) / KIT_MODELS))
-        count = seed_count(project.root)
         plan = entries(project)
         if args.entries:
             wanted = args.entries.split(",")
@@ -764,35 +524,31 @@ def main(argv=None):
                 raise BudgetError(f"unknown entries {sorted(unknown)}, "
                                   f"known {[e.name for e in plan]}")
             plan = [entry for entry in plan if entry.name in wanted]
-        nominal = {}
-        if not args.entries:
-            entry = Entry("nominal", "", frozenset(project.devices))
-            text, seconds = run_entry(args, project, entry, out / "nominal",
-                                      ("--samples", "0"))
-            nominal = nominal_figures(text, (K50, K100))
-            log(f"nominal: {nominal}")
-        results = []
+        # a trial keeps its tables beside the copies
+        tables = out / "tables" if args.entries else ROOT / args.tables
+        if tables.exists():
+            shutil.rmtree(tables)
+        done = []
         for entry in plan:
             folder = out / entry.name
-            text, seconds = run_entry(args, project, entry, folder)
-            result = measure_entry(project, entry, folder, text, seconds,
-                                   count)
-            results.append(result)
-            took = "" if seconds is None else f", {seconds:.0f} s"
-            log(f"{entry.name}: sigma {millivolts(result.sigma())} mV at "
-                f"k = 50{took}")
-        text = table(results)
-        print(text, end="")
-        (out / "table.md").write_text(text)
-        if not args.reuse:
-            log(f"{sum(r.seconds for r in results):.0f} s of simulation")
+            log(f"{entry.name}: copy in {folder.relative_to(ROOT)}")
+            prepare(project, entry, folder)
+            seconds = simulate(args.signoff, folder, args.jobs)
+            spec = folder / RUN_FOLDER / "spec"
+            check_switches(project, entry, spec / BENCH)
+            table, printed = collect(spec, folder / "sim.log", tables,
+                                     entry.name)
+            done.append((entry, table, printed))
+            log(f"{entry.name}: signoff's table copied, {seconds:.0f} s")
         if args.entries:
-            log(f"trial of {len(plan)} entries, {args.doc} not written")
+            log(f"trial of {len(plan)} entries in {tables.relative_to(ROOT)}, "
+                f"{args.doc} not written")
         else:
+            relative = tables.relative_to(ROOT)
             (ROOT / args.doc).write_text(
-                document(results, count, args.run_name, args.command,
-                         nominal, commit, changed))
-            log(f"wrote {args.doc}")
+                document(done, args.run_name, args.command, commit, changed,
+                         relative))
+            log(f"wrote {args.doc} and {relative}/")
     except BudgetError as error:
         print(f"offset-budget: error: {error}", file=sys.stderr)
         return 1

@@ -1,31 +1,31 @@
 # ----------------------------------------------------------------------------
-# sim.mk   the filter's figures at typical, one line each
+# sim.mk   the filter's benches at typical, signoff's own table
 # ----------------------------------------------------------------------------
-# signoff sim prints 'BENCH tt: name=value, ...', and mk/sim_figures.py keeps
-# the named figures. --samples 0 leaves out the rows' mismatch seeds, so the
-# offset is the nominal one. Exit 1 of signoff sim is a row missed, which
-# still leaves figures, so only a missing figure stops the target.
+# One signoff sim call runs the benches at tt without the rows' mismatch
+# samples, so the offset it prints is the nominal one and the rows on
+# samples are left out. The target prints what signoff printed, then the
+# spec/table.md that it left in the run folder, as they are. Any exit of
+# signoff sim but 0, a row missed or not measured among them, fails the
+# target after the table, as does a missing or empty table.
 
-SIM_LOGS    := build/sim
-SIM_FIGURES := fc:fc_k20_hz,fc_k50_hz,fc_k100_hz,fc_ratio \
-               admittance:ceq_k50_pf,ceq_k100_pf,phase_min_deg \
-               offset:offset_mv,offset_k100_mv \
-               step:settle_ms,overshoot_pct \
-               power:power_uw
+SIM_BENCHES := fc admittance offset step power
+SIM_OUT     := build/sim
+SIM_LOG     := build/sim.log
+# cores for signoff sim, its own default when empty
+SIM_JOBS    ?=
 
 .PHONY: sim
 
-sim: layout
-	@mkdir -p $(SIM_LOGS)
-	@for item in $(SIM_FIGURES); do \
-	  bench=$${item%%:*}; \
-	  names=$$(echo "$${item#*:}" | tr ',' ' '); \
-	  $(SIGNOFF) sim $(MAIN) $$bench --corner tt --samples 0 \
-	    > $(SIM_LOGS)/$$bench.log 2>&1; \
+sim: check layout
+	@mkdir -p build
+	@$(SIGNOFF) sim $(MAIN) $(SIM_BENCHES) --corner tt --samples 0 \
+	  --out $(SIM_OUT) $(if $(SIM_JOBS),-j $(SIM_JOBS)) > $(SIM_LOG) 2>&1; \
 	  status=$$?; \
-	  case $$status in 0|1) ;; \
-	    *) echo "sim: $$bench exited $$status, see $(SIM_LOGS)/$$bench.log"; exit 1 ;; \
-	  esac; \
-	  $(PYTHON) mk/sim_figures.py $$bench tt $$names < $(SIM_LOGS)/$$bench.log \
-	    || { echo "sim: $$bench gave no figure, see $(SIM_LOGS)/$$bench.log"; exit 1; }; \
-	done
+	  cat $(SIM_LOG); \
+	  test "$$(grep -c '^|' $(SIM_OUT)/spec/table.md 2>/dev/null)" -gt 2 \
+	    || { echo "sim: no table with rows in $(SIM_OUT)/spec/table.md"; exit 1; }; \
+	  echo; \
+	  echo "== signoff's table, $(SIM_OUT)/spec/table.md"; \
+	  cat $(SIM_OUT)/spec/table.md; \
+	  test $$status -eq 0 \
+	    || { echo "sim: signoff sim exited $$status, see $(SIM_LOG)"; exit 1; }

@@ -113,7 +113,7 @@ Vdd   vdd 0 {{vdd}}
 Bref  ibias 0 i=100n*(temper+273.15)/300.15
 {select_sources()}
 * bias tree
-Xbias vdd 0 ibias s3 s2 s1 s0 ib_tc ib_cm ib1 ib2 ib3 ib0 ib4 ib_rdy vref bias
+Xbias vdd 0 ibias 0 s3 s2 s1 s0 ib_tc ib_cm ib1 ib2 ib3 ib0 ib4 ib_rdy vref bias
 
 * unused bias outputs into their receivers' diodes
 {diodes}"""
@@ -149,7 +149,7 @@ def deck_transconductor(paths):
                    "conductance") + includes(paths) + """.param vcm=1.5
 """ + bias_tree(("ib_tc", "ib_cm")) + """
 * transconductor with its CMFB, every port driven antisymmetric
-Xtc   inp inn outp outn fbp fbn vcmfb ib_tc vdd 0 transconductor
+Xtc   inp inn outp outn fbp fbn vcmfb ib_tc 0 vdd 0 transconductor
 Xcm   outp outn inp inn vcmfb ib_cm vdd 0 cmfb
 Vcm   cm 0 {vcm}
 Vi    di 0 0
@@ -306,7 +306,7 @@ def deck_fc_transistor(paths):
                    "k = 50") + includes(paths, ["multiplier.sp", "demkap.sp"])
             + fixture_part() + """
 * filter
-Xdut  vdd vddc 0 ibias inp inn outp outn k3 k2 k1 k0 ready demkap
+Xdut  vdd vddc 0 ibias inp inn outp outn k3 k2 k1 k0 pd ready demkap
 
 * differential input
 Vsp   sp 0 dc {vcm} ac 0.5
@@ -323,7 +323,7 @@ def deck_fc_model(paths, card, code=FC_CODE, data="fc_model.dat"):
     text = (banner("model_fc_model.sp", "model filter corner at k = 50")
             + f".include {paths['header']}\n" + fixture_part() + f"""
 * model filter
-Ndut  inp inn outp outn k3 k2 k1 k0 0 dk
+Ndut  inp inn outp outn k3 k2 k1 k0 pd 0 dk
 {card}
 * The reference has no receiver here, so a resistor takes its current.
 Rref  ibias 0 1meg

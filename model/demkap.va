@@ -10,15 +10,22 @@
 // draws g (v_outp - v_outn) out of outp and pushes it into outn.
 //
 // Continuous-time only. OpenVAF compiles cross, timer, transition, idtmod
-// and absdelay into wrong results, so the select bits are decoded with a
-// smooth threshold instead of events.
+// and absdelay into wrong results, so the select bits and pd are decoded
+// with a smooth threshold instead of events.
+//
+// pd high turns off every current that reaches the outputs, those of the
+// transconductor with its output conductance, of the common-mode loop and
+// of the CCCS. The outputs are then joined by g_join, which stands for the
+// circuit's power-down switch and is no characterised figure, and each
+// leaks to vss through g_leak, so that no node floats. The multiplier's
+// leakage and the damper stay, since they are passive.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module demkap_model(inp, inn, outp, outn, k3, k2, k1, k0, vss);
-  inout inp, inn, outp, outn, k3, k2, k1, k0, vss;
-  electrical inp, inn, outp, outn, k3, k2, k1, k0, vss;
+module demkap_model(inp, inn, outp, outn, k3, k2, k1, k0, pd, vss);
+  inout inp, inn, outp, outn, k3, k2, k1, k0, pd, vss;
+  electrical inp, inn, outp, outn, k3, k2, k1, k0, pd, vss;
   electrical x, vz, e, d;
 
   // transconductor
@@ -60,6 +67,10 @@ module demkap_model(inp, inn, outp, outn, k3, k2, k1, k0, vss);
   parameter real rd     = 50e3    from (0:inf);   // damper
   parameter real cd     = 10e-12  from (0:inf);
 
+  // power-down
+  parameter real g_join = 10e-6   from (0:inf);   // outputs joined, floating
+  parameter real g_leak = 1e-9    from (0:inf);   // each output to vss
+
   // select inputs
   parameter real v_logic = 0.6    from (0:inf);   // half of vddc
   parameter real v_edge  = 0.02   from (0:inf);   // width of the smooth threshold
@@ -67,6 +78,7 @@ module demkap_model(inp, inn, outp, outn, k3, k2, k1, k0, vss);
   real v_in, v_out, cm_in, cm_out;
   real i_tc, v_y, ratio, i_cl, i_out;
   real code, beta, fp, fz, c_e, r_e, i_3;
+  real on;
 
   // piecewise-linear value over codes 0, 2, 5 and 10, zero at code 0
   analog function real per_code;
@@ -103,6 +115,9 @@ module demkap_model(inp, inn, outp, outn, k3, k2, k1, k0, vss);
          + 2.0 * 0.5 * (1.0 + tanh((V(k1, vss) - v_logic) / v_edge))
          + 1.0 * 0.5 * (1.0 + tanh((V(k0, vss) - v_logic) / v_edge));
     beta = per_code(code, beta2, beta5, beta10);
+
+    // power-down, 1 with pd low and 0 with pd high
+    on = 0.5 * (1.0 - tanh((V(pd, vss) - v_logic) / v_edge));
     fp   = per_code_held(code, fp2, fp5, fp10);
     fz   = per_code_held(code, fz2, fz5, fz10);
 
@@ -111,13 +126,13 @@ module demkap_model(inp, inn, outp, outn, k3, k2, k1, k0, vss);
     v_out  = V(outp, outn);
     i_tc   = gm_in * vl_in * tanh(v_in / vl_in)
            - gm_fb * vl_fb * tanh(v_out / vl_fb);
-    I(outp, outn) <+ -i_tc + g_out * v_out;
+    I(outp, outn) <+ on * (-i_tc + g_out * v_out);
 
     // output common mode follows the input's
     cm_in  = 0.5 * (V(inp, vss) + V(inn, vss));
     cm_out = 0.5 * (V(outp, vss) + V(outn, vss));
-    I(outp, vss) <+ g_cm * (cm_out - cm_in);
-    I(outn, vss) <+ g_cm * (cm_out - cm_in);
+    I(outp, vss) <+ on * g_cm * (cm_out - cm_in);
+    I(outn, vss) <+ on * g_cm * (cm_out - cm_in);
 
     // VCVS, OTA2 inverts OTA1's tanh; the ratio is held under 1 smoothly
     ratio = alpha * (vl1 / vl2) * tanh(v_out / vl1);
@@ -143,11 +158,16 @@ module demkap_model(inp, inn, outp, outn, k3, k2, k1, k0, vss);
 
     // CCCS, OTA4 draws beta I_CL out of outp into outn
     i_out = beta * i_3 * tanh(V(vz) / vl3);
-    I(outp, outn) <+ i_out;
+    I(outp, outn) <+ on * i_out;
 
     // multiplier leakage and damper
     I(outp, outn) <+ g_par * v_out;
     I(outp, d) <+ V(outp, d) / rd;
     I(d, outn) <+ ddt(cd * V(d, outn));
+
+    // power-down join and leak
+    I(outp, outn) <+ (1.0 - on) * g_join * v_out;
+    I(outp, vss) <+ (1.0 - on) * g_leak * V(outp, vss);
+    I(outn, vss) <+ (1.0 - on) * g_leak * V(outn, vss);
   end
 endmodule

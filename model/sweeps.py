@@ -128,13 +128,14 @@ def multiplier_deck(card, analysis, save):
     """The model's multiplier, terminals driven, select code 5."""
     return (characterise.banner("multiplier.sp",
                                 "model multiplier, terminals driven") + f"""
-Ndut  inp inn outp outn k3 k2 k1 k0 0 dk
+Ndut  inp inn outp outn k3 k2 k1 k0 pd 0 dk
 {multiplier_card(card)}
-* code 5, inputs at the common mode
+* code 5, power-down low, inputs at the common mode
 Vk3   k3 0 0
 Vk2   k2 0 1.2
 Vk1   k1 0 0
 Vk0   k0 0 1.2
+Vpd   pd 0 0
 Vinp  inp 0 {VCM}
 Vinn  inn 0 {VCM}
 """ + analysis + characterise.control(

@@ -6,7 +6,7 @@
 * XMPK. Without bias current every pull-down on nrdy is hard off (gate at
 * 0 V), while XMPK and XCNR hold nrdy at vdd, so ready stays low.
 
-.subckt analog_ready vdd vddc vss ib ready
+.subckt analog_ready vdd vddc vss ib pd ready
 
 * bias reference
 XMN0  ib   ib   vss  vss sg13_hv_nmos w=5u   l=10u  ; 50 nA diode
@@ -19,7 +19,7 @@ XMC2  c2   c2   c1   c2  sg13_hv_pmos w=2u   l=4u   ; diode, well at source
 XMC3  c3   c3   c2   c3  sg13_hv_pmos w=2u   l=4u   ; diode, well at source
 XMC4  c4   c4   c3   c4  sg13_hv_pmos w=2u   l=4u   ; diode, well at source
 XMC5  va   va   c4   va  sg13_hv_pmos w=2u   l=4u   ; five drops set about 2.5 V
-XMNA  va   ib   vss  vss sg13_hv_nmos w=1u   l=10u  ; 10 nA threshold sink
+XMNA  va   ib   vss  vss sg13_hv_nmos w=1u   l=10u  ; threshold sink, 8.3 nA at tt
 
 * hysteresis
 * The extra sink acts only while nrdy is high, so the threshold falls once
@@ -38,6 +38,14 @@ XMNS  nrdy ib   ns   vss sg13_hv_nmos w=2u   l=10u  ; 20 nA, four times XMPK
 * ready in the vdd domain
 XMPR  rdh  pb   vdd  vdd sg13_hv_pmos w=1u   l=10u  ; 5 nA pull-up
 XMNR  rdh  nrdy vss  vss sg13_hv_nmos w=1u   l=1u   ; pull-down, on while not ready
+
+* power-down
+* pd drives ready low directly, since every pull above is biased from the
+* tree and floats once the tree is off. XMDN lifts nrdy to about vdd less a
+* threshold, which also sets the hysteresis, so the detector restarts from
+* not ready at the release.
+XMDN  vdd  pd   nrdy vss sg13_hv_nmos w=1u   l=0.5u ; nrdy up in power-down
+XMDR  rdh  pd   vss  vss sg13_hv_nmos w=1u   l=0.5u ; rdh down in power-down
 
 * buffer to the core supply
 XMI1N rdb  rdh  vss  vss sg13_hv_nmos w=0.5u l=0.5u ; input at vdd levels

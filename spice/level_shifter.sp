@@ -25,9 +25,15 @@ XMP1  a    b    vdd  vdd  sg13_hv_pmos w=0.5u l=4u    ; stronger side, a leads a
 XMP2  b    a    vdd  vdd  sg13_hv_pmos w=0.5u l=8u    ; weaker side
 XMPL  a    vdd  vdd  vdd  sg13_hv_pmos w=10u  l=0.5u  ; off, leaks a above the MN1 leakage
 
-* output inverter
-XMN3  out  a    vss  vss  sg13_hv_nmos w=1u   l=0.5u  ; about 50 fF of switch gates
-XMP3  out  a    vdd  vdd  sg13_hv_pmos w=2u   l=0.5u
+* output inverter, fast rise and slow fall
+* At a code step the bits that rise switch their OTA4 groups on within
+* 30 ns, and those that fall take about 0.5 us to open theirs, so a falling
+* bit crosses the switches' 1.4 V at least 0.19 us after a rising one at
+* every corner. A tail with every group open for a moment collapsed to
+* 0 V and surged through the next group to close (failure note 'Outputs
+* kicked at a select code step').
+XMN3  out  a    vss  vss  sg13_hv_nmos w=0.3u l=120u  ; weak pull-down, about 0.5 uA
+XMP3  out  a    vdd  vdd  sg13_hv_pmos w=2u   l=0.5u  ; about 100 fF of switch gates
 
 * b ballast
 XCB   b    vss  cap_cmim w=3u l=3u                    ; 13 fF, slows b at power-up

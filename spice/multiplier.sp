@@ -23,8 +23,16 @@ Xota1  t1   t2    vy  ib1 vdd vss ota_wide ldeg=240u
 Xota2  vref vy_fb vy  ib2 vdd vss ota_wide ldeg=480u
 
 * conveyor, C_L, CCCS, lag-lead and damper
-Xcore  vy   vz    vz_fb vref t1 t2 ib0 ib3 ib4 s3 s2 s1 s0 vdd vss core
+Xcore  vy   vz    vz_fb vref t1 t2 ib0 ib3 ib4 s3 s2 s1 s0 c3 c2 c1 c0
++      vdd  vss   core
 
-* estimated wire load
+* C_e section enables
+Xsec   s3   s2    s1  s0  c3  c2  c1  c0  vdd vss section_gate
+
+* estimated wire loads
 Cw_vy  vy   vss 10f
+Cw_c3  c3   vss 10f
+Cw_c2  c2   vss 10f
+Cw_c1  c1   vss 10f
+Cw_c0  c0   vss 10f
 .ends multiplier_open

@@ -14,13 +14,35 @@
 
 .subckt ota_dual inp inn outp outn ib s3 s2 s1 s0 vdd vss
 
-* tail, four times the reference
-* The reference carries a quarter of the tail, which saves 2.2 uA at k = 100.
-XMN0  ib   ib   vss  vss sg13_hv_nmos w=4u  l=8u   ; code x 75 nA diode
-XMN1a tail ib   vss  vss sg13_hv_nmos w=4u  l=8u   ; tail quarter a
-XMN1b tail ib   vss  vss sg13_hv_nmos w=4u  l=8u   ; tail quarter b
-XMN1c tail ib   vss  vss sg13_hv_nmos w=4u  l=8u   ; tail quarter c
-XMN1d tail ib   vss  vss sg13_hv_nmos w=4u  l=8u   ; tail quarter d
+* tail, twelve times the reference
+* The reference carries a twelfth of the tail, code x 25 nA, which keeps the
+* select branches small enough to be steered rather than opened.
+XMN0  ib   ib   vss  vss sg13_hv_nmos w=1.35u l=8u  ; code x 25 nA diode
+XMN1_1  tail ib   vss  vss sg13_hv_nmos w=1.35u l=8u  ; twelve tail units
+XMN1_2  tail ib   vss  vss sg13_hv_nmos w=1.35u l=8u
+XMN1_3  tail ib   vss  vss sg13_hv_nmos w=1.35u l=8u
+XMN1_4  tail ib   vss  vss sg13_hv_nmos w=1.35u l=8u
+XMN1_5  tail ib   vss  vss sg13_hv_nmos w=1.35u l=8u
+XMN1_6  tail ib   vss  vss sg13_hv_nmos w=1.35u l=8u
+XMN1_7  tail ib   vss  vss sg13_hv_nmos w=1.35u l=8u
+XMN1_8  tail ib   vss  vss sg13_hv_nmos w=1.35u l=8u
+XMN1_9  tail ib   vss  vss sg13_hv_nmos w=1.35u l=8u
+XMN1_10 tail ib   vss  vss sg13_hv_nmos w=1.35u l=8u
+XMN1_11 tail ib   vss  vss sg13_hv_nmos w=1.35u l=8u
+XMN1_12 tail ib   vss  vss sg13_hv_nmos w=1.35u l=8u
+
+* off-group bleeds
+* An open group's sources rose to 1.1 V against a tail near 0.7 V, and their
+* charge reached the tail at the next switch-on. Each bleed holds its group's
+* sources where the pair carries it, about 0.16 V to 0.19 V above the on-level
+* at tt rather than 0.4 V. A few tens of millivolts would take a bleed near
+* the group's own current, since the pair's current falls tenfold every
+* 85 mV. At 1/56 of the diode current each draws 0.9 nA at code 2 and 4.4 nA
+* at code 10, and an off group's pair adds that much to beta.
+XBL0  g0   ib   vss  vss sg13_hv_nmos w=0.3u  l=100u ; group 0 bleed
+XBL1  g1   ib   vss  vss sg13_hv_nmos w=0.3u  l=100u ; group 1 bleed
+XBL2  g2   ib   vss  vss sg13_hv_nmos w=0.3u  l=100u ; group 2 bleed
+XBL3  g3   ib   vss  vss sg13_hv_nmos w=0.3u  l=100u ; group 3 bleed
 
 * group 0, 1 unit
 XS1   g0   s0   tail vss sg13_hv_nmos w=2u  l=0.5u  ; unit switch, 10 kOhm on

@@ -9,7 +9,7 @@
 * so the corner tracks the PTAT reference. The loads follow vcmfb from the cmfb
 * block, which alone sets the output common mode.
 
-.subckt transconductor inp inn outp outn fbp fbn vcmfb ib vdd vss
+.subckt transconductor inp inn outp outn fbp fbn vcmfb ib pd vdd vss
 
 * tail mirrors
 XMN0  ib    ib  vss vss sg13_hv_nmos w=4u    l=16u ; 420 nA diode, strong inversion
@@ -35,6 +35,11 @@ XM4b  outn  fbn tfb vss sg13_hv_nmos w=96u l=4u
 * loads set by the common-mode feedback
 XMP1  outp  vcmfb vdd vdd sg13_hv_pmos w=7.8u l=4u ; 2.6 x the cmfb diode, L at the 4u floor for speed
 XMP2  outn  vcmfb vdd vdd sg13_hv_pmos w=7.8u l=4u ; 2.6 x the cmfb diode, L at the 4u floor for speed
+
+* output join in power-down
+* With every tail off the outputs float. One switch joins them, so that no
+* differential reaches the feedback stage while the lane is down.
+XMJ   outp  pd  outn vss sg13_hv_nmos w=1u l=1u  ; on at pd = vdd, outputs near 1.5 V
 
 * estimated wire loads
 Cw_tsa   tsa   vss 5f

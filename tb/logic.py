@@ -17,6 +17,10 @@ to logic_checks.log in the run folder and to stderr. A missing tool, a
 failed compile or run, an error line in a simulator log or a record that
 cannot be read stops the bench with exit 1 and no figure.
 
+The Icarus benches keep the module's default acquisition count of 4096
+cycles. The co-simulation compiles the logic with COSIM_ACQUIRE_CYCLES, so
+that each acquisition lasts 10 us of the analog run.
+
 The co-simulation takes the kit's header and the level shifter's netlist
 from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Run outside the sign-off, it
 writes its own header for the kit's typical corner, takes
@@ -75,22 +79,30 @@ HIGH = 0.7
 PERIOD = 100e-9
 FIRST_EDGE = 50e-9
 HOLD_CYCLES = 512
+COSIM_ACQUIRE_CYCLES = 100
 ADC_DELAY = 1e-9
 # d_cosim delay, then half of the dac_bridge edge
 OUTPUT_PATH = 1.0 * US + 0.5 * US
-STOP = 280 * US
+STOP = 390 * US
 CODE_PINS = ("k3", "k2", "k1", "k0")
 SHIFTED_PINS = ("s3", "s2", "s1", "s0")
 
 # stimulus schedule in us, as the deck's sources draw it
 RESET_EDGES = ((3.0, "rise"), (215.0, "fall"), (217.0, "rise"),
-               (275.0, "fall"))
+               (380.0, "fall"))
 READY_EDGES = ((5.0, "rise"), (100.0, "fall"), (105.0, "rise"),
                (125.0, "fall"), (130.0, "rise"), (190.0, "fall"),
                (192.0, "rise"))
 LOADS = ((62.0, 0), (67.0, 1), (72.0, 11), (77.0, 15), (82.0, 2),
-         (87.0, 10), (92.0, 7), (140.0, 8), (200.0, 15))
+         (87.0, 10), (92.0, 7), (140.0, 8), (200.0, 15), (298.0, 8))
 LOAD_WIDTH = 0.1
+# acquire pulses one period wide, as the loads
+ACQUIRE_STARTS = (280.0, 295.0, 300.0, 340.0)
+# pd pulses as (start, width), the first inside one clock period
+PD_PULSES = ((315.0, 0.03), (384.0, 5.0))
+# inputs off the output ramp by VIN_PD inside the long pd pulse
+VIN_PD = 10e-3
+VIN_PD_WINDOW = (384.3, 388.7)
 CODE_SETUP = 1.0
 CODE_BEFORE_LOADS = 9
 
@@ -103,7 +115,7 @@ CEQ_TOLERANCE = 0.05
 SETTLE = 0.6 * US
 
 MODEL_PARAMETERS = ("ax", "alpha", "cl", "beta2", "beta5", "beta10", "cd",
-                    "gm_in", "gm_fb", "g_out", "g_par")
+                    "gm_in", "gm_fb", "g_out", "g_par", "g_join", "g_leak")
 ERROR_LINE = re.compile(r"error|reversal|abort|too small|fatal",
                         re.IGNORECASE)
 
@@ -137,8 +149,9 @@ def build(folder):
         if not path.is_file():
             raise BenchError(f"missing file: {path}")
     rtl = str(ROOT / RTL)
-    run_tool(["iverilog", *IVERILOG_FLAGS, "-s", "demkap_ctrl",
-              "-o", "demkap_ctrl.vvp", rtl],
+    run_tool(["iverilog", *IVERILOG_FLAGS,
+              f"-Pdemkap_ctrl.ACQUIRE_CYCLES={COSIM_ACQUIRE_CYCLES}",
+              "-s", "demkap_ctrl", "-o", "demkap_ctrl.vvp", rtl],
              folder / "iverilog_logic.log", folder)
     run_tool(["iverilog", *IVERILOG_FLAGS, "-s", "demkap_ctrl_reset_tb",
               "-o", "demkap_ctrl_reset_tb.vvp", str(ROOT / RESET_TEST), rtl],
@@ -257,8 +270,9 @@ def read_cosim(text, log, data):
                              "is no number") from None
     need = {name: "real" for name in
             ("vdd", "vddc", "rst_n", "ready", "load", "code3", "code2",
-             "code1", "code0", *CODE_PINS, "clamped", *SHIFTED_PINS,
-             "v(outp)", "v(outn)", "i(voutp)", "i(voutn)")}
+             "code1", "code0", "acquire", "pd", *CODE_PINS, "clamped",
+             *SHIFTED_PINS, "v(inp)", "v(inn)", "v(outp)", "v(outn)",
+             "i(voutp)", "i(voutn)")}
     try:
         time, vectors = read_tran(data, need, min_rows=200)
     except MeasureError as error:
@@ -291,10 +305,15 @@ def clamp(code):
     return min(max(code, 2), 10)
 
 
+def first_edge_after(time):
+    """First rising clock edge after an input reaches the logic."""
+    count = math.floor((time + ADC_DELAY - FIRST_EDGE) / PERIOD) + 1
+    return FIRST_EDGE + count * PERIOD
+
+
 def second_edge_after(time):
     """Second rising clock edge after an input reaches the logic."""
-    count = math.floor((time + ADC_DELAY - FIRST_EDGE) / PERIOD) + 1
-    return FIRST_EDGE + (count + 1) * PERIOD
+    return first_edge_after(time) + PERIOD
 
 
 # ---------------------------------------------------------------- record
@@ -315,10 +334,14 @@ class Record:
             self.supply[name] = float(supply.mean())
         self.vddc = self.supply["vddc"]
         self.vd = vectors["v(outp)"] - vectors["v(outn)"]
+        self.vin = vectors["v(inp)"] - vectors["v(inn)"]
         # current into outp and out of outn, averaged
         self.current = (-vectors["i(voutp)"] + vectors["i(voutn)"]) / 2
         self.conductance = (parameters["gm_fb"] - parameters["gm_in"]
                             + parameters["g_out"] + parameters["g_par"])
+        # in power-down, the join and half of each output's leak
+        self.conductance_pd = (parameters["g_par"] + parameters["g_join"]
+                               + parameters["g_leak"] / 2)
 
     def window(self, start, stop, least=3):
         keep = (self.time >= start) & (self.time <= stop)
@@ -345,18 +368,19 @@ class Record:
             value = 2 * value + self.level(name, start, stop)
         return value
 
-    def ceq(self, start, stop):
+    def ceq(self, start, stop, power_down=False):
         """Multiplier C_eq at each point of the window.
 
         The damper's C_d and the model's floating conductances are taken
-        out with the parameters in force.
+        out with the parameters in force, those of power-down if asked.
         """
         keep = self.window(start, stop)
         slope = np.polyfit(self.time[keep], self.vd[keep], 1)[0]
         if not slope > 0:
             raise CheckError(f"ramp slope {slope:g} V/s is not positive")
+        conductance = self.conductance_pd if power_down else self.conductance
         reading = (self.current[keep]
-                   - self.conductance * self.vd[keep]) / slope
+                   - conductance * self.vd[keep]) / slope
         return reading - self.parameters["cd"]
 
     def crossings(self, name, start, stop):
@@ -411,7 +435,7 @@ class Check:
     def fail(self, note):
         self.expect(False, note)
 
-    def state(self, start, stop, code, clamped=None):
+    def state(self, start, stop, code, clamped=None, power_down=False):
         """Code, C_eq and k_clamped unless None, steady over a window."""
         record = self.record
         span = f"{start / US:.2f} us to {stop / US:.2f} us"
@@ -423,14 +447,15 @@ class Check:
             flag = record.level("clamped", start, stop)
             self.expect(flag == clamped,
                         f"k_clamped {flag}, expected {clamped}, {span}")
-        self.ceq(start, stop, code)
+        self.ceq(start, stop, code, power_down)
 
-    def ceq(self, start, stop, code):
+    def ceq(self, start, stop, code, power_down=False):
         parameters = self.record.parameters
-        expected = multiplier_ceq(code, parameters)
-        scale = expected if code else multiplier_ceq(5, parameters)
+        # no multiplier current in power-down
+        expected = 0.0 if power_down else multiplier_ceq(code, parameters)
+        scale = expected if expected else multiplier_ceq(5, parameters)
         tolerance = CEQ_TOLERANCE * scale
-        values = self.record.ceq(start, stop)
+        values = self.record.ceq(start, stop, power_down)
         worst = values[np.argmax(np.abs(values - expected))]
         self.expect(abs(worst - expected) <= tolerance,
                     f"C_eq {values.min() / PF:.1f} pF to "
@@ -493,6 +518,19 @@ def stimulus(check):
     check.expect(seen == CODE_BEFORE_LOADS,
                  f"k_code {seen} before the loads, "
                  f"schedule {CODE_BEFORE_LOADS}")
+    count = len(record.crossings("acquire", 0.0, STOP))
+    check.expect(count == 2 * len(ACQUIRE_STARTS),
+                 f"acquire has {count} edges, "
+                 f"schedule {2 * len(ACQUIRE_STARTS)}")
+    for start in ACQUIRE_STARTS:
+        record.edge("acquire", start * US)
+        record.edge("acquire", (start + LOAD_WIDTH) * US)
+    count = len(record.crossings("pd", 0.0, STOP))
+    check.expect(count == 2 * len(PD_PULSES),
+                 f"pd has {count} edges, schedule {2 * len(PD_PULSES)}")
+    for start, width in PD_PULSES:
+        record.edge("pd", start * US)
+        record.edge("pd", (start + width) * US)
 
 
 def hold_end(record, ready_rise_us):
@@ -567,17 +605,103 @@ def reset_mid_hold(check):
     check.change_at(("clamped",), 203.0 * US, 217.0 * US,
                     reset + ADC_DELAY + OUTPUT_PATH, "k_clamped low")
     check.state(192.5 * US, end - SETTLE, 0)
-    check.change_at(CODE_PINS, 192.5 * US, 276.0 * US, end,
+    check.change_at(CODE_PINS, 192.5 * US, 279.9 * US, end,
                     "hold end after release")
-    check.state(end + SETTLE, 276.0 * US, 5, 0)
+    check.state(end + SETTLE, 279.9 * US, 5, 0)
+
+
+def acquisition(check):
+    record = check.record
+    edge = first_edge_after(record.edge("acquire", 280.0 * US))
+    start = edge + OUTPUT_PATH
+    end = edge + COSIM_ACQUIRE_CYCLES * PERIOD + OUTPUT_PATH
+    check.change_at(CODE_PINS, 279.9 * US, 284.0 * US, start,
+                    "code 2 after acquire")
+    check.state(start + SETTLE, end - SETTLE, 2, 0)
+    check.change_at(CODE_PINS, start + SETTLE, 294.9 * US, end,
+                    "stored code after acquisition")
+    check.state(end + SETTLE, 294.9 * US, 5, 0)
+
+
+def acquire_load_restart(check):
+    record = check.record
+    first = first_edge_after(record.edge("acquire", 295.0 * US))
+    again = first_edge_after(record.edge("acquire", 300.0 * US))
+    load = record.edge("load", 298.0 * US)
+    start = first + OUTPUT_PATH
+    end = again + COSIM_ACQUIRE_CYCLES * PERIOD + OUTPUT_PATH
+    first_end = first + COSIM_ACQUIRE_CYCLES * PERIOD + OUTPUT_PATH
+    check.expect(first < load < again < first_end - 2 * US,
+                 "load and second pulse inside the first acquisition, "
+                 f"which alone would end at {first_end / US:.2f} us")
+    check.change_at(CODE_PINS, 294.9 * US, 299.0 * US, start,
+                    "code 2 after acquire")
+    check.state(start + SETTLE, end - SETTLE, 2, 0)
+    check.change_at(CODE_PINS, start + SETTLE, 314.9 * US, end,
+                    "loaded code after the restarted acquisition")
+    check.state(end + SETTLE, 314.9 * US, 8, 0)
+
+
+def pd_short_end(record):
+    """Edge that ends the hold after the short pd pulse."""
+    start, width = PD_PULSES[0]
+    fall = record.edge("pd", (start + width) * US)
+    return second_edge_after(fall) + HOLD_CYCLES * PERIOD
+
+
+def pd_short_pulse(check):
+    record = check.record
+    start, width = PD_PULSES[0]
+    rise = record.edge("pd", start * US)
+    fall = record.edge("pd", (start + width) * US)
+    check.expect(first_edge_after(rise) > fall + ADC_DELAY,
+                 f"pd pulse of {(fall - rise) * 1e9:.1f} ns between two "
+                 "clock edges")
+    zero = rise + ADC_DELAY + OUTPUT_PATH
+    end = pd_short_end(record) + OUTPUT_PATH
+    check.change_at(CODE_PINS, 314.9 * US, 318.0 * US, zero,
+                    "code 0 after the pd pulse")
+    check.state(zero + SETTLE, end - SETTLE, 0, 0)
+    check.change_at(CODE_PINS, zero + SETTLE, 371.0 * US, end,
+                    "hold end after the pd pulse")
+
+
+def acquire_in_hold(check):
+    record = check.record
+    request = record.edge("acquire", 340.0 * US)
+    hold_end = pd_short_end(record)
+    check.expect(320.0 * US < request < hold_end - 10 * US,
+                 f"acquire at {request / US:.2f} us inside the hold that "
+                 f"ends at {hold_end / US:.2f} us")
+    start = hold_end + OUTPUT_PATH
+    end = hold_end + COSIM_ACQUIRE_CYCLES * PERIOD + OUTPUT_PATH
+    check.state(start + SETTLE, end - SETTLE, 2, 0)
+    check.change_at(CODE_PINS, start + SETTLE, 379.9 * US, end,
+                    "stored code after acquisition")
+    check.state(end + SETTLE, 379.9 * US, 8, 0)
 
 
 def reset_at_once(check):
     record = check.record
-    reset = record.edge("rst_n", 275.0 * US)
-    check.change_at(CODE_PINS, 272.0 * US, 279.9 * US,
+    reset = record.edge("rst_n", 380.0 * US)
+    check.change_at(CODE_PINS, 379.9 * US, 383.9 * US,
                     reset + ADC_DELAY + OUTPUT_PATH, "code 0 after reset")
-    check.state(277.5 * US, 279.9 * US, 0, 0)
+    check.state(382.1 * US, 383.9 * US, 0, 0)
+
+
+def model_power_down(check):
+    record = check.record
+    start, width = PD_PULSES[1]
+    record.edge("pd", start * US)
+    record.edge("pd", (start + width) * US)
+    inside = (VIN_PD_WINDOW[0] * US + SETTLE, VIN_PD_WINDOW[1] * US - SETTLE)
+    keep = record.window(*inside)
+    offset = record.vin[keep] - record.vd[keep]
+    check.expect(np.all(np.abs(offset - VIN_PD) < 0.01 * VIN_PD),
+                 f"input {offset.min() * 1e3:.2f} mV to "
+                 f"{offset.max() * 1e3:.2f} mV off the output ramp, "
+                 f"deck {VIN_PD * 1e3:g} mV")
+    check.state(*inside, 0, 0, power_down=True)
 
 
 LOAD_NAMES = {0: "clamp_low_code0", 1: "clamp_low_code1",
@@ -598,7 +722,13 @@ def cosim_checks(record):
                 run_check("ready_fall_mid_hold", record, ready_fall_mid_hold),
                 run_check("load_during_hold", record, load_during_hold),
                 run_check("reset_mid_hold", record, reset_mid_hold),
-                run_check("reset_at_once", record, reset_at_once)]
+                run_check("acquisition", record, acquisition),
+                run_check("acquire_load_restart", record,
+                          acquire_load_restart),
+                run_check("pd_short_pulse", record, pd_short_pulse),
+                run_check("acquire_in_hold", record, acquire_in_hold),
+                run_check("reset_at_once", record, reset_at_once),
+                run_check("model_power_down", record, model_power_down)]
     return results
 
 

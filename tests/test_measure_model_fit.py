@@ -170,7 +170,7 @@ def test_every_model_parameter_is_characterised():
         sys.path.pop(0)
     source = (ROOT / "model" / "demkap.va").read_text()
     declared = set(re.findall(r"^\s*parameter\s+real\s+(\w+)", source, re.M))
-    left_at_default = {"g_cm", "v_logic", "v_edge"}
+    left_at_default = {"g_cm", "v_logic", "v_edge", "g_join", "g_leak"}
     assert set(characterise.PARAMETERS) == declared - left_at_default
 
 

@@ -1,10 +1,9 @@
 # ----------------------------------------------------------------------------
-# tests/test_offset_budget.py   mismatch switch, seed logs and summary checks
+# tests/test_offset_budget.py   mismatch switch, entries and copied tables
 # ----------------------------------------------------------------------------
 import importlib.util
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -101,191 +100,14 @@ def test_kit_devices_from_model_files(tmp_path):
         budget.kit_devices(empty)
 
 
-# ------------------------------------------------------------- seed logs
-
-NAMES = (budget.K50, budget.K100)
-
-
-def test_captured_seed_log():
-    # ngspice 45 log of one seed, both codes settled
-    text = (CASES / "offset_run.log").read_text()
-    figures = budget.figures_of_log(text, NAMES, "case")
-    assert figures == {budget.K50: pytest.approx(123.9348),
-                       budget.K100: pytest.approx(756.1368)}
-
-
-def test_unsettled_code_has_no_figure():
-    text = (CASES / "offset_run.log").read_text().replace(
-        "offset_k100_mv = 7.5613680000e+02",
-        "k = 100 operating point not settled, drift 0.003 V")
-    figures = budget.figures_of_log(text, NAMES, "case")
-    assert budget.K100 not in figures
-    assert figures[budget.K50] == pytest.approx(123.9348)
-
-
-def test_repeated_or_garbled_figure_fails():
-    text = (CASES / "offset_run.log").read_text()
-    with pytest.raises(budget.BudgetError, match="twice"):
-        budget.figures_of_log(text + "offset_mv = 1.0\n", NAMES, "case")
-    with pytest.raises(budget.BudgetError, match="not a number"):
-        budget.figures_of_log("offset_mv = 1.0.2\n", NAMES, "case")
-    with pytest.raises(budget.BudgetError):
-        budget.figures_of_log("offset_mv = nan\n", NAMES, "case")
-
-
-def seed_folders(tmp_path, values):
-    for seed, (k50, k100) in enumerate(values, start=1):
-        folder = tmp_path / f"tt_sample_{seed}"
-        folder.mkdir()
-        (folder / "run.sp").write_text(f"* run\n.option seed={seed} reltol=1e-4\n")
-        lines = []
-        if k50 is not None:
-            lines.append(f"offset_mv = {k50:.10e}")
-        if k100 is not None:
-            lines.append(f"offset_k100_mv = {k100:.10e}")
-        (folder / "run.log").write_text("\n".join(lines) + "\n")
-
-
-def test_sample_folders_by_seed(tmp_path):
-    seed_folders(tmp_path, [(1.0, 2.0), (-3.0, None), (5.0, 900.0)])
-    figures = budget.sample_figures(tmp_path, 3, NAMES)
-    assert figures[2] == {budget.K50: -3.0}
-    assert figures[3][budget.K100] == 900.0
-    with pytest.raises(budget.BudgetError, match="expected 1 to 4"):
-        budget.sample_figures(tmp_path, 4, NAMES)
-
-
-def test_wrong_seed_in_deck_fails(tmp_path):
-    seed_folders(tmp_path, [(1.0, 2.0), (3.0, 4.0)])
-    (tmp_path / "tt_sample_2" / "run.sp").write_text(".option seed=1\n")
-    with pytest.raises(budget.BudgetError, match="seed 2"):
-        budget.sample_figures(tmp_path, 2, NAMES)
-
-
-# ------------------------------------------------------------- summary line
-
-def test_captured_summary_single_values():
-    text = (CASES / "signoff_sim_offset_mismatch.txt").read_text()
-    printed = budget.summary(text, NAMES)
-    assert printed == {budget.K50: ("1.0402", "1.0402", None),
-                       budget.K100: ("2.0578", "2.0578", None)}
-
-
-def test_summary_range_and_sigma():
-    text = ("offset tt mismatch: offset_mv=-42.106..123.93(sigma 34.535), "
-            "offset_k100_mv=-604.14..843.03(sigma 301.66)\n")
-    printed = budget.summary(text, NAMES)
-    assert printed[budget.K50] == ("-42.106", "123.93", "34.535")
-    assert printed[budget.K100] == ("-604.14", "843.03", "301.66")
-
-
-def test_summary_missing_fails():
-    with pytest.raises(budget.BudgetError, match="mismatch:"):
-        budget.summary("offset tt: offset_mv=1.0\n", NAMES)
-
-
-def figures_of(values):
-    return {seed: {budget.K50: value} for seed, value in
-            enumerate(values, start=1)}
-
-
-VALUES = [-42.10573, 15.35099, 123.9348, 7.404117]
-
-
-def test_summary_agrees_with_seed_logs():
-    # ranges to 5 significant digits, sigma to 3, as signoff prints them
-    sigma = f"{np.std(VALUES, ddof=1):.3g}"
-    printed = {budget.K50: ("-42.106", "123.93", sigma)}
-    budget.check_summary(printed, figures_of(VALUES), "case")
-
-
-def test_run_line_agrees():
-    # ends of a 30-seed k = 100 line, made-up seeds between
-    values = [-45.82038, 30.08594, 12.5, -3.25, 7.0]
-    sigma = f"{np.std(values, ddof=1):.3g}"
-    budget.check_summary({budget.K100: ("-45.82", "30.086", sigma)},
-                         {n: {budget.K100: v} for n, v in enumerate(values)},
-                         "case")
-
-
-def test_summary_disagreeing_fails():
-    sigma = float(np.std(VALUES, ddof=1))
-    with pytest.raises(budget.BudgetError, match="spans"):
-        budget.check_summary({budget.K50: ("-42.106", "15.351", f"{sigma:.3g}")},
-                             figures_of(VALUES), "case")
-    with pytest.raises(budget.BudgetError, match="spans"):
-        budget.check_summary({budget.K50: ("42.106", "123.93", f"{sigma:.3g}")},
-                             figures_of(VALUES), "case")
-    with pytest.raises(budget.BudgetError, match="sigma"):
-        budget.check_summary({budget.K50: ("-42.106", "123.93", f"{2 * sigma:.3g}")},
-                             figures_of(VALUES), "case")
-    with pytest.raises(budget.BudgetError, match="sigma"):
-        budget.check_summary({budget.K50: ("-42.106", "123.93", f"{sigma + 0.1:.4g}")},
-                             figures_of(VALUES), "case")
-    with pytest.raises(budget.BudgetError, match="no offset_mv"):
-        budget.check_summary({}, figures_of(VALUES), "case")
-    with pytest.raises(budget.BudgetError, match="no seed log"):
-        budget.check_summary({budget.K50: ("1.0", "1.0", None)},
-                             {1: {}}, "case")
-
-
-# ------------------------------------------------------------- table
-
-def result(name, values50, values100):
-    figures = {}
-    for seed, (k50, k100) in enumerate(zip(values50, values100), start=1):
-        figures[seed] = {key: value for key, value in
-                         ((budget.K50, k50), (budget.K100, k100))
-                         if value is not None}
-    return budget.Result(budget.Entry(name, name, frozenset()), figures, 1.0)
-
-
-def test_table_counts_railed_and_missing_seeds():
-    rows = budget.table([
-        result("all", [10.0, -10.0, 30.0], [600.0, None, -20.0]),
-        result("ota", [6.0, -6.0, None], [10.0, -501.0, 30.0]),
-    ]).splitlines()
-    assert rows[2].startswith("| all | all | 20.00 | 100% | 10.00 | none | ")
-    assert "| \u221220.00 to 600.00 | 2 (railed 1, no figure 2) |" in rows[2]
-    assert rows[3].startswith("| ota | ota | 8.49 | 18% | 0.00 | 3 | ")
-    assert rows[3].endswith("| \u2212501.00 to 30.00 | 1 (railed 2) |")
-
-
-def test_entry_without_figures_shows_no_figure():
-    rows = budget.table([result("all", [None, None], [None, None])])
-    assert "| all | all | no figure | no figure | no figure | 1, 2 | " \
-           "no figure | 2 (no figure 1, 2) |" in rows
-
-
-def test_summary_garbled_item_is_no_figure():
-    text = "offset tt mismatch: offset_mv=12.3mV, offset_k100_mv=4.5\n"
-    printed = budget.summary(text, NAMES)
-    assert budget.K50 not in printed
-    assert printed[budget.K100] == ("4.5", "4.5", None)
-
-
-def test_superposition_of_the_same_draws():
-    generator = np.random.default_rng(3)
-    ota, cccii = generator.normal(0, 5, 30), generator.normal(0, 7, 30)
-    base = [1.9] * 30
-    entries = [result(name, list(values + 1.9), [None] * 30) for name, values
-               in (("all", ota + cccii), ("ota", ota), ("cccii", cccii))]
-    none = result("none", base, [None] * 30)
-    r = budget.superposition(entries[0], entries[1:], none)
-    assert r == pytest.approx(1.0)
-    shuffled = result("cccii", list(generator.permutation(cccii) + 1.9),
-                      [None] * 30)
-    other = result("ota", list(generator.permutation(ota) + 1.9), [None] * 30)
-    assert abs(budget.superposition(entries[0], [other, shuffled], none)) < 0.6
-
-
 # ------------------------------------------------------------- entries
 
 def tiny_project(root):
-    (root / "signoff" / "views").mkdir(parents=True)
+    (root / "signoff").mkdir()
+    (root / "records" / "views").mkdir(parents=True)
     (root / "spice").mkdir()
     (root / "benches").mkdir()
-    (root / "signoff" / "views" / "schematic.toml").write_text(
+    (root / "records" / "views" / "schematic.toml").write_text(
         'include = "signoff/limits.toml"\n'
         '[[cell]]\nname = "pair"\nschematic = "spice/pair.sp"\n'
         '[[cell]]\nname = "load"\nschematic = "spice/load.sp"\n'
@@ -320,7 +142,6 @@ def test_entries_found_from_the_files(tmp_path):
     assert plan[1].about == "input pair"
     assert plan[0].keep == frozenset(project.devices)
     assert plan[-1].keep == frozenset()
-    assert budget.seed_count(tmp_path) == 30
 
 
 def test_entry_copy_switches_other_files(tmp_path):
@@ -336,9 +157,65 @@ def test_entry_copy_switches_other_files(tmp_path):
     assert "mm_ok" not in (tmp_path / "spice" / "load.sp").read_text()
 
 
-def test_unequal_sample_counts_fail(tmp_path):
+# ------------------------------------------------------------- tables
+
+TABLE = """\
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output offset sigma at k = 50 | at most 20 | 10.9 | mV | tt | -21.4 | 25.2 | met |
+"""
+VALUES = "row,where,value,unit,netlist\noffset_sigma,tt,10.9,mV,schematic\n"
+
+
+PRINTED = "offset tt mismatch: offset_mv=-21.4..25.2(sigma 10.9)\n"
+
+
+def spec_folder(root, table=TABLE, values=VALUES):
+    spec = root / "spec"
+    spec.mkdir()
+    if table is not None:
+        (spec / "table.md").write_text(table)
+    if values is not None:
+        (spec / "values.csv").write_text(values)
+    (root / "sim.log").write_text(PRINTED)
+    return spec
+
+
+def test_tables_copied_as_signoff_wrote_them(tmp_path):
+    spec = spec_folder(tmp_path)
+    tables = tmp_path / "doc" / "tables"
+    assert budget.collect(spec, tmp_path / "sim.log", tables, "ota") == (TABLE, PRINTED)
+    assert (tables / "ota.table.md").read_text() == TABLE
+    assert (tables / "ota.values.csv").read_text() == VALUES
+    assert (tables / "ota.log").read_text() == PRINTED
+
+
+@pytest.mark.parametrize("table, values", [
+    (None, VALUES), (TABLE, None), ("\n".join(TABLE.splitlines()[:2]) + "\n", VALUES),
+    ("", VALUES)])
+def test_missing_or_empty_table_fails(tmp_path, table, values):
+    spec = spec_folder(tmp_path, table, values)
+    with pytest.raises(budget.BudgetError):
+        budget.collect(spec, tmp_path / "sim.log", tmp_path / "tables", "ota")
+
+
+def test_missing_output_fails(tmp_path):
+    spec = spec_folder(tmp_path)
+    with pytest.raises(budget.BudgetError, match="none.log not found"):
+        budget.collect(spec, tmp_path / "none.log", tmp_path / "tables", "ota")
+
+
+def test_record_holds_each_table_whole(tmp_path):
     tiny_project(tmp_path)
-    limits = tmp_path / "signoff" / "limits.toml"
-    limits.write_text(limits.read_text().replace("samples = 30", "samples = 20"))
-    with pytest.raises(budget.BudgetError, match="sample counts"):
-        budget.seed_count(tmp_path)
+    project = budget.Project.read(tmp_path, KIT)
+    plan = budget.entries(project)
+    other = TABLE.replace("10.9", "4.2")
+    text = budget.document([(plan[0], TABLE, PRINTED), (plan[1], other, "")],
+                           "B9", "make offset-budget", "abc1234", True,
+                           Path("doc/offset_budget"))
+    assert TABLE in text and other in text
+    assert "```\n" + PRINTED + "```\n" in text
+    assert "commit abc1234, with changes not yet committed" in text
+    assert "### 3.2 pair" in text
+    assert "| pair | input pair | spice/pair.sp |" in text
+    assert "| all | every block | every file |" in text

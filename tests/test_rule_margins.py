@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 import rule_margins  # noqa: E402
 
 UM = 1000
+NUMBERS = rule_margins.layer_numbers(
+    rule_margins.read_layer_map(rule_margins.kit_layer_file()))
 
 
 def box(x0, y0, x1, y1):
@@ -24,8 +26,8 @@ def write(path, shapes):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("top")
-    for pair, rectangle in shapes:
-        cell.shapes(layout.layer(*pair)).insert(rectangle)
+    for name, rectangle in shapes:
+        cell.shapes(layout.layer(*NUMBERS[name])).insert(rectangle)
     layout.write(str(path))
     return str(path)
 
@@ -46,6 +48,62 @@ def metal(name, x0, y0, x1, y1):
 
 def figures(tmp_path, shapes):
     return rule_margins.measure(write(tmp_path / "cell.gds", shapes))
+
+
+# ---------------------------------------------------------------- layer map
+
+def test_kit_map_numbers():
+    assert NUMBERS[rule_margins.ACTIV] == (1, 0)
+    assert NUMBERS[rule_margins.CONT] == (6, 0)
+    assert NUMBERS[rule_margins.PSD] == (14, 0)
+    assert NUMBERS[rule_margins.NWELL] == (31, 0)
+    assert [NUMBERS[name] for name in rule_margins.METALS.values()] == [
+        (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (134, 0)]
+
+
+def layer_file(path, entries):
+    body = "".join(f" <properties>\n  <name>{name}</name>\n  <source>{source}</source>\n"
+                   " </properties>\n" for name, source in entries)
+    path.write_text(f'<?xml version="1.0" encoding="utf-8"?>\n<layer-properties>\n'
+                    f"{body}</layer-properties>\n")
+    return path
+
+
+def kit_entries(leave_out=()):
+    return [(name, f"{layer}/{datatype}@1") for name, (layer, datatype) in NUMBERS.items()
+            if name not in leave_out]
+
+
+def test_map_without_a_layer_fails(tmp_path):
+    gds = write(tmp_path / "cell.gds", nplus(0, 0) + tie(15, 0))
+    layers = layer_file(tmp_path / "short.lyp", kit_entries([rule_margins.METALS["topmetal2"]]))
+    with pytest.raises(rule_margins.MarginError, match="lacks TopMetal2.drawing"):
+        rule_margins.measure(gds, layers=layers)
+
+
+def test_map_with_shifted_layer_moves_the_figure(tmp_path):
+    # Metal1 read from 9/0, where nothing is drawn, finds no line
+    gds = write(tmp_path / "cell.gds", metal("metal1", 0, 0, 5, 0.5) + nplus(45, 0) + tie(50, 0))
+    entries = [(name, "9/0" if name == rule_margins.METALS["metal1"] else source)
+               for name, source in kit_entries()]
+    result = rule_margins.measure(gds, layers=layer_file(tmp_path / "moved.lyp", entries))
+    assert result["metal1_wide_lines"] == 0
+    assert "metal1_wide_margin_um" not in result
+
+
+@pytest.mark.parametrize("text", ["<layer-properties>", "<layer-properties/>",
+                                  "<layer-properties><properties><name>Activ.drawing</name>"
+                                  "<source>one/0</source></properties></layer-properties>"])
+def test_unreadable_map_fails(tmp_path, text):
+    path = tmp_path / "bad.lyp"
+    path.write_text(text)
+    with pytest.raises(rule_margins.MarginError):
+        rule_margins.read_layer_map(path)
+
+
+def test_missing_map_fails(tmp_path):
+    with pytest.raises(rule_margins.MarginError):
+        rule_margins.read_layer_map(tmp_path / "none.lyp")
 
 
 # ---------------------------------------------------------------- LU.b
@@ -103,13 +161,15 @@ def test_metal1_violation_is_negative(tmp_path):
     shapes = metal("metal1", 0, 0, 5, 0.5) + metal("metal1", 0, 0.7, 5, 0.9) + tie(50, 0) + nplus(45, 0)
     result = figures(tmp_path, shapes)
     assert result["metal1_wide_margin_um"] == pytest.approx(-0.02, abs=0.002)
+    assert result["metal1_wide_violations"] == 1
 
 
 def test_narrow_lines_are_not_judged(tmp_path):
     shapes = metal("metal1", 0, 0, 5, 0.28) + metal("metal1", 0, 0.48, 5, 0.7) + tie(50, 0) + nplus(45, 0)
     result = figures(tmp_path, shapes)
     assert result["metal1_wide_lines"] == 0
-    assert result["metal1_wide_margin_um"] == pytest.approx(rule_margins.LOOK_UM)
+    assert result["metal1_wide_violations"] == 0
+    assert "metal1_wide_margin_um" not in result
 
 
 def test_short_run_is_not_judged(tmp_path):
@@ -126,7 +186,8 @@ def test_metal2_very_wide_rule_wins(tmp_path, order):
     shapes = (big + small if order == 0 else small + big) + tie(60, 0) + nplus(55, 0)
     result = figures(tmp_path, shapes)
     assert result["metal2_wide_margin_um"] == pytest.approx(-0.1, abs=0.002)
-    assert result["metal1_wide_margin_um"] == pytest.approx(rule_margins.LOOK_UM)
+    assert result["metal2_wide_violations"] == 1
+    assert "metal1_wide_margin_um" not in result
 
 
 def test_topmetal2_rule(tmp_path):
@@ -134,6 +195,14 @@ def test_topmetal2_rule(tmp_path):
               + tie(80, 0) + nplus(75, 0))
     result = figures(tmp_path, shapes)
     assert result["topmetal2_wide_margin_um"] == pytest.approx(-1.0, abs=0.002)
+    assert result["topmetal2_wide_violations"] == 1
+
+
+def test_no_topmetal2_judged_by_its_count(tmp_path):
+    result = figures(tmp_path, nplus(0, 0) + tie(15, 0))
+    assert result["topmetal2_wide_lines"] == 0
+    assert result["topmetal2_wide_violations"] == 0
+    assert "topmetal2_wide_margin_um" not in result
 
 
 # ---------------------------------------------------------------- bad input
@@ -162,8 +231,10 @@ def test_prints_every_figure(tmp_path):
     result = run(path)
     assert result.returncode == 0
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    # no wide line, so counts alone for each of the six metals
     assert names[0] == "lub_margin_um"
     assert len(names) == 13
+    assert not [name for name in names if name.endswith("_wide_margin_um")]
 
 
 # ---------------------------------------------------------------- netlist match

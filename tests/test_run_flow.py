@@ -143,14 +143,30 @@ def test_sources_agree(tmp_path):
         flow.route_violations(metrics, log)
 
 
-def test_one_source_serves(tmp_path):
+def test_one_source_fails(tmp_path):
     log = tmp_path / "5_2_route.log"
     metrics = tmp_path / "5_2_route.json"
     log.write_text(ROUTE_LOG)
-    assert flow.route_violations(metrics, log) == 4
+    with pytest.raises(flow.FlowError, match="5_2_route.json missing"):
+        flow.route_violations(metrics, log)
     log.unlink()
     metrics.write_text('{"detailedroute__route__drc_errors": 3}')
-    assert flow.route_violations(metrics, log) == 3
+    with pytest.raises(flow.FlowError, match="5_2_route.log missing"):
+        flow.route_violations(metrics, log)
+
+
+@pytest.mark.parametrize("json_text, log_text", [
+    ('{"detailedroute__route__drc_errors": ', ROUTE_LOG),
+    ('{"detailedroute__route__drc_errors": 4}',
+     "[INFO DRT-0194] Start detail routing.\n"),
+])
+def test_unreadable_source_fails(tmp_path, json_text, log_text):
+    log = tmp_path / "5_2_route.log"
+    metrics = tmp_path / "5_2_route.json"
+    log.write_text(log_text)
+    metrics.write_text(json_text)
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(metrics, log)
 
 
 def test_no_source_fails(tmp_path):
@@ -197,12 +213,31 @@ XCB   b    vss  cap_cmim w=3u l=3u
 """
 
 
+# 0.5 um2 of nmos at 4.65 fF/um2, 1 um2 of pmos at 4.97 fF/um2 and 10 fF of
+# route, the inverter and the inb gate left out
+SHIFTER_LOAD_FF = 17.295
+
+
 def test_load_from_input_gates():
-    # 0.5 um2 of nmos and 1 um2 of pmos gate on in, the inverter and the
-    # inb gate left out
-    expected = (0.5 * flow.GATE_FF_PER_UM2["sg13_hv_nmos"]
-                + 1.0 * flow.GATE_FF_PER_UM2["sg13_hv_pmos"] + flow.ROUTE_FF)
-    assert flow.shifter_load_ff(SHIFTER) == pytest.approx(expected)
+    assert flow.shifter_load_ff(SHIFTER) == pytest.approx(SHIFTER_LOAD_FF)
+
+
+@pytest.mark.parametrize("nmos, pmos", [
+    ("w=1e-6   l=0.5e-6", "w=2e-6 l=5e-7"),
+    ("w=1000n  l=500n", "w=2U l=0.5U"),
+    ("w=1.0u   l=.5u", "w=2E-6 l=500N"),
+])
+def test_load_in_any_spice_notation(nmos, pmos):
+    text = (SHIFTER.replace("w=1u   l=0.5u", nmos)
+            .replace("w=2u l=0.5u", pmos))
+    assert text != SHIFTER
+    assert flow.shifter_load_ff(text) == pytest.approx(SHIFTER_LOAD_FF)
+
+
+@pytest.mark.parametrize("size", ["w={wn}", "w=1um", "w=1x", "w=u"])
+def test_unreadable_size_fails(size):
+    with pytest.raises(flow.FlowError, match="no readable w and l"):
+        flow.shifter_load_ff(SHIFTER.replace("w=1u ", size + " ", 1))
 
 
 def test_load_without_shifter_fails():

@@ -68,7 +68,7 @@ The table below gives each row of the specification and the project's own rows i
 | node_q (own) | at most 5 | 1.543 | 2.354 (fast) | 1.263 | 1.857 (fast) |  |  | met |
 | model_alpha (own) | 1.9 to 2.1 | 1.943 | 1.938 (fast) | 1.943 | 1.938 (fast) |  |  | met |
 
-The core alone is signed off by signoff/core.toml (run K1, SIGNOFF PASS). Its DRC in the kit's KLayout deck has no error, its LVS matches, and its own rows hold: core_c_k50 of 235.0 pF to 282.8 pF against 200 pF to 333 pF over the three corners, and the least margins to LU.b (4.20 µm) and to the wide-line spacings on Metal1 to Metal5 and TopMetal2 (Metal5 at 0.00 µm, the rest at 0.06 µm or more).
+The core alone is signed off by signoff/core.toml (run K1, SIGNOFF PASS). Its DRC in the kit's KLayout deck has no error, its LVS matches, and its own rows hold: core_c_k50 of 235.0 pF to 282.8 pF against 200 pF to 333 pF over the three corners, and the least margins to LU.b (4.20 µm) and to the wide-line spacings on Metal1 to Metal5 (Metal5 at 0.00 µm, the rest at 0.06 µm or more). No TopMetal2 is drawn, so its row counts the spacings under its rule.
 
 The stretch rows, admittance phase of 85° and offset sigma of 10 mV, are missed in both transistor views. The own row offset_k100 is out of reach with this multiplier after three recorded attempts and stays printed as unmet, the one row in signoff/pending. The four planted faults, two in circuits, one in the layout and one in demkap_ctrl, are each caught by the sign-off.
 
@@ -83,25 +83,29 @@ The project needs these tools on the machine.
 | Icarus Verilog 13 | demkap_ctrl for co-simulation, its reset test and cycle bench |
 | Yosys with read_slang | synthesis check of demkap_ctrl (`make rtl-synth`) |
 | IHP SG13G2 kit under $PDK_ROOT | device models, Magic's device generators and the KLayout layer colours |
-| Magic 8.3 | draws the core from layout/*.tcl (`make layout`) |
+| Magic 8.3 | draws the core from layout/*.tcl (`make layout`), and extracts it in signoff |
+| Netgen | LVS of the drawn core in signoff |
+| KLayout 0.30 | the kit's DRC deck, which signoff runs on the drawn core |
 | OpenVAF | compiles the Verilog-A model (`make model`, and the model and logic benches) |
 | OpenROAD with the OpenROAD flow scripts under $FLOW_HOME | the flow of demkap_ctrl (`make flow`, and the flow bench) |
 | Python 3 with pytest, NumPy, Matplotlib and the KLayout module | measurement scripts, the model bench, the layout's resistor layers and rule margins, the datasheet plots, and their tests |
+
+`make check` finds each machine tool above, the kit under $PDK_ROOT (default /opt/pdk) and the flow under $FLOW_HOME (default /opt/orfs/flow), and installs the Python packages with pip when one is missing. `make sim` and `make test` run it first.
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The present verdict is SIGNOFF OPEN for signoff/demkap.toml, since the one row in signoff/pending is out of reach, and SIGNOFF PASS for signoff/core.toml.
 
 ## 4 Use
 
-These two commands do all the set-up on a fresh machine with the tools above.
+On a fresh machine with the tools above, two commands do everything. The first runs the main job, and the second passes the tests.
 
 ```
-python3 -m pip install pytest numpy klayout matplotlib
-make
+make sim
+make test
 ```
 
-`make` builds the control logic, the core's layout and the model. `make sim` is the main job. It runs the filter's benches at typical without mismatch samples and prints the corners, the tuning ratio, C_eq, the least phase, the nominal offset, the settling and the power, one `name = value` line each. `make test` is the test command that CI runs. It runs the pytest tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI runs `make sim` once before it.
+`make sim` checks the tools and installs the Python packages (`make check`), draws the core, and runs the filter's benches fc, admittance, offset, step and power at typical without mismatch samples in one `signoff sim` call. It prints what signoff printed, with the nominal offset among the figures, and then signoff's own table of the rows, build/sim/spec/table.md. After the table it fails if signoff sim exited with anything but 0, which it does for a row missed or not measured, or if signoff left no table. `make test` is the test command that CI runs. It checks the tools, builds the control logic, runs the pytest tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR. CI, `.ci/run`, runs `make sim` and then `make test`. `make` alone builds the control logic, the core's layout and the model.
 
-`make layout` draws the core in Magic and writes build/layout/core.gds, and `make layout-png` remakes the committed picture doc/core_layout.png from it. `make logic` runs the logic bench of demkap_ctrl alone, and `make flow` its OpenROAD flow, in about 2 minutes. `make plots` remakes the datasheet's plots under doc/ from the run folders of the last `make signoff`. Four records run outside CI. `make model-sweeps` runs the model bench at the three corners and at seven temperatures and the model over codes and drive, and writes doc/model_sweeps.md, in about 5 minutes. `make schematic-view` runs every row again with the core as schematic, for the datasheet's second view. `make offset-budget` runs the offset bench of the schematic view over the 30 seeds with mismatch in one block at a time and writes doc/offset_budget.md, in about 25 minutes on 8 cores. `make crossings` runs each block's shortest bench once at seven crossings of the specification's ranges and writes doc/crossings.md, in about 6 minutes.
+`make layout` draws the core in Magic and writes build/layout/core.gds, and `make layout-png` remakes the committed picture doc/core_layout.png from it. `make logic` runs the logic bench of demkap_ctrl alone, and `make flow` its OpenROAD flow, in about 2 minutes. `make plots` remakes the datasheet's plots under doc/ from the run folders of the last `make signoff`. Four records run outside CI. The configurations of the schematic view and of the crossings sit in records/, since CI runs every configuration in signoff/ whole. `make model-sweeps` runs the model bench at the three corners and at seven temperatures and the model over codes and drive, and writes doc/model_sweeps.md, in about 5 minutes. `make schematic-view` runs `signoff run records/views/schematic.toml`, every row again with the core as schematic, for the datasheet's second view, and copies signoff's table and values to doc/views/schematic/ with the command, the commit and the verdict. `make offset-budget` runs the offset bench of that configuration over the offset rows' seeds with mismatch in one block at a time, and writes doc/offset_budget.md with signoff's own table of each entry, and the tables and values under doc/offset_budget/, in about 25 minutes on 8 cores. `make crossings` runs each block's shortest bench at the seven crossings of records/crossings/crossings.toml and at the three locked corners in one `signoff sim` call, and writes doc/crossings.md with signoff's own table, and the table and values under doc/crossings/. Each record names its command and commit.
 
 ## 5 Contents
 
@@ -119,5 +123,6 @@ The folders hold the parts below.
 | measure/ | figure arithmetic run as bench post scripts |
 | mk/ | make fragments and the scripts that they run, the plot script among them |
 | tests/ | pytest tests of measure/, layout/, mk/, tb/ and flow/ scripts, with their cases, and faults/ with the planted faults |
-| signoff/ | the sign-off configurations (the filter on the extracted core, and the core alone), the locked limits, the pending list, the shared filter and control parts, the schematic view and the crossings configuration |
-| doc/ | datasheet with its plots, design review, failure notes, offset budget, crossings and model records |
+| signoff/ | the sign-off configurations that CI runs whole (the filter on the extracted core, and the core alone), the locked limits, the pending list, and the shared filter and control parts |
+| records/ | configurations of the records run outside CI, the schematic view and the corner crossings |
+| doc/ | datasheet with its plots, design review, failure notes, and the offset budget, crossings, schematic view and model records |

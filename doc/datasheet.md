@@ -14,6 +14,8 @@ A series R_d and C_d damper across the outputs, 50 kΩ of rppd and 8 pF of cap_c
 
 The untrimmed output offset is the DC error current at vz times β/G_m. The conveyor's Z mirrors carry rhigh at their sources, which sets their matching without large gates, and the VCVS and the transconductor are linear over the offset that remains, so the corner stays in its window for every mismatch sample.
 
+demkap retunes while it runs, acquires at a wide bandwidth on request and powers down (section 3). The select branches steer their current between OTA4 and a dump rather than open, OTA4's open groups are held by bleeds, every C_e section is on at code 0, and the select bits rise within 30 ns and fall in about 0.5 µs, so that OTA4's tail never stands open during a step. A pd pin turns off every current of the filter and of its reference, forces ready low and joins the outputs.
+
 The design comes with a Verilog-A model of the whole filter, whose parameters the model bench characterises from the blocks at each corner (section 9), and with demkap_ctrl, the SystemVerilog block in the 1.2 V core that sequences the select code and goes through the kit's OpenROAD flow (section 10).
 
 ## 2 Ports
@@ -25,10 +27,11 @@ The top cell demkap has the ports below.
 | vdd | supply | 3.0 V to 3.6 V analog supply |
 | vddc | supply | 1.08 V to 1.32 V core supply, used only by the level shifters and the ready output |
 | vss | ground | substrate and analog ground |
-| ibias | input | PTAT reference, 100 nA at 27 °C, drawn from vdd through the bias tree |
+| ibias | input | PTAT reference, 100 nA at 27 °C, drawn from vdd through the bias tree into a transistor sink, and opened in power-down |
 | inp, inn | input | differential input, common mode 1.3 V to 1.7 V |
 | outp, outn | output | filtered differential output, common mode equal to the input's |
 | k3, k2, k1, k0 | input | select code in 1.2 V CMOS levels, k = 10 × code |
+| pd | input | power-down in 1.2 V CMOS levels, low without vddc like the select bits |
 | ready | output | high in the vddc domain once vdd and the bias current are valid |
 
 The control block demkap_ctrl sits in the 1.2 V core and drives k3..k0. Its ports are listed below.
@@ -40,12 +43,16 @@ The control block demkap_ctrl sits in the 1.2 V core and drives k3..k0. Its port
 | analog_ready | input | demkap's ready, synchronised in two stages |
 | k_load | input | stores k_code, clamped to 2 to 10 |
 | k_code[3:0] | input | requested code |
-| k[3:0] | output | code to demkap, 0 during the start-up hold |
+| acquire | input | synchronous pulse of at least one cycle, drives code 2 for ACQUIRE_CYCLES cycles (4096 by default, 409.6 µs), counted from its last cycle, then the stored code |
+| pd | input | demkap's pd, asynchronous, sets the output code to 0 at once and holds it there, ends any acquisition and restarts the start-up sequence, keeping the stored code |
+| k[3:0] | output | code to demkap, 0 during the start-up hold and in power-down |
 | k_clamped | output | high when the last stored code had to be clamped |
 
-## 3 Select code
+## 3 Select code and modes
 
-Codes 2 to 10 are specified. Code 0 turns the CCCS off, and demkap_ctrl drives it for 512 cycles after ready rises, so that C_L charges before the multiplier acts. The table below gives the nominal values of each specified code.
+### 3.1 Select code
+
+Codes 2 to 10 are specified. Code 0 turns the CCCS off, and demkap_ctrl drives it for 512 cycles after ready rises, so that C_L charges before the multiplier acts. Every C_e section is on at code 0. The select branches give OTA4's diode code × 25 nA, a twelfth of its tail. The table below gives the nominal values of each specified code.
 
 | code | k | OTA4 tail | C_eq | f_c |
 |---|---|---|---|---|
@@ -53,24 +60,42 @@ Codes 2 to 10 are specified. Code 0 turns the CCCS off, and demkap_ctrl drives i
 | 5 | 50 | 1.5 µA | 500 pF | 1 kHz |
 | 10 | 100 | 3.0 µA | 1 nF | 500 Hz |
 
+### 3.2 Modes
+
+The three modes below are entered in service. Their rows are own rows of the sign-off at the three corners.
+
+| mode | entered by | what demkap does | row |
+|---|---|---|---|
+| retune | a new code on k3..k0 while the filter runs | C_eq follows the code, and the settled output moves with the filter's own offset, β·I_os/G_m | retune_kick |
+| acquisition | a pulse on demkap_ctrl's acquire | code 2 for 4096 cycles, then the stored code in one step | acquisition_error |
+| power-down | pd high | every current off, ready low at once, outputs joined, code 0 from demkap_ctrl | powerdown_current, powerdown_output, powerdown_release |
+
+The retune bench, benches/retune.sp, starts from code 0 and steps the pins through 1 kΩ with 1 µs edges, 2, 5, 10, 5, 2, 10, 2, then powers down for 100 µs, holds code 0 and steps 2, 5, 10 again, at 0 mV and at 20 mV of differential input. These steps include the first switch-on of every C_e section after the code-0 hold and after the power-down. Its figure, measure/retune.py, is the largest deviation of the differential output within 300 µs of a step from the first-order path between its settled values before and after, whose time constant is fitted to the window's tail from 50 µs on.
+
+The acquisition bench, benches/acquisition.sp, applies a 20 mV differential step at code 10 together with the code 2 that demkap_ctrl drives after an acquire pulse, and reads the error 0.4 ms later against the value that code 2 settles to. The step back to code 10 after 409.6 µs is a 2 to 10 step of the retune bench. Without the pulse the same step settles in the step row's 1.1 ms to 1.4 ms at code 10.
+
+The power-down bench, benches/powerdown.sp, starts the filter with demkap_ctrl co-simulated, powers it down for 100 µs at 2.5 ms, and again from 5.2 ms to its end at 5.8 ms, where the current of the vdd and vddc pins is averaged over the last 100 µs. The receiver's reference is a transistor mirror fed from the PTAT current, so the opened pin draws nothing.
+
+
 ## 4 Blocks
 
 The circuit is built from the leaf blocks below, one hand-written SPICE subcircuit a file under spice/. The conveyor, C_L, OTA3, OTA4, the lag-lead and the damper form the subcircuit core, which is drawn as one cell (section 5). The multiplier holds OTA1, OTA2 and the core.
 
 | block | function | bias at typical |
 |---|---|---|
-| transconductor | two weak-inversion multi-tanh doublets into shared pmos loads | 340 nA a tail, four tails |
+| transconductor | two weak-inversion multi-tanh doublets into shared pmos loads, and the switch that joins the outputs in power-down | 340 nA a tail, four tails |
 | cmfb | differential-difference pairs setting the output common mode to the input's | 300 nA |
 | ota_wide | OTA1 and OTA2, degenerated pairs with mirror loads | 600 nA and 300 nA |
 | cccii | class-AB translinear conveyor with degenerated and bypassed Z mirrors | I_0 = 70 nA |
 | cl | C_L, sixteen cap_cmim units for a common-centroid array | |
 | ota | OTA3, plain weak-inversion pair | I_B3 = 24.5 nA |
-| ota_dual | OTA4, fifteen unit pairs of 9.8 µm² in binary groups with two opposite outputs | code × 300 nA |
-| lag_lead | R_e of rhigh and C_e of cap_cmim at vz, most of C_e switched by the select bits | |
+| ota_dual | OTA4, fifteen unit pairs of 9.8 µm² in binary groups with two opposite outputs, a tail of twelve units, and a bleed on each group's sources | code × 300 nA, and 0.9 nA to 4.4 nA a bleed |
+| lag_lead | R_e of rhigh and C_e of cap_cmim at vz, most of C_e switched by the section enables | |
+| section_gate | C_e section enables, each select bit or code 0 | no static current |
 | damper | rppd and cap_cmim in series across the outputs | |
-| bias | PTAT mirror tree of 25 nA units, vref and the select branches | 100 nA reference |
-| level_shifter | select bit from vddc to vdd, low whenever vddc is absent | no static current |
-| analog_ready | vdd and bias-current monitor for the core | 50 nA |
+| bias | PTAT mirror tree of 25 nA units, vref, the select branches steered between OTA4 and a dump, and the power-down of the reference and of the lane | 100 nA reference, 375 nA of select branches |
+| level_shifter | select bit or pd from vddc to vdd, low whenever vddc is absent, fast rise and slow fall | no static current |
+| analog_ready | vdd and bias-current monitor for the core, forced to not ready in power-down | 50 nA |
 
 ## 5 Core layout
 
@@ -125,7 +150,7 @@ The sign-off corners are given below. Mismatch runs use 30 fixed seeds at the ty
 | slow | ss | 3.0 V | 1.08 V | 0 °C | wcs |
 | fast | ff | 3.6 V | 1.32 V | 70 °C | bcs |
 
-The benches drive the inputs from 50 kΩ a side with 1 µs edges, and load the outputs with the feedback stage, an hv nmos pair of W = 20 µm and L = 1 µm with a 10 µA tail, on a supply of its own.
+The reference is a transistor mirror fed from the PTAT current, as the receiver's sink is, so that demkap's opened pin in power-down draws nothing. The benches drive the inputs from 50 kΩ a side with 1 µs edges, and load the outputs with the feedback stage, an hv nmos pair of W = 20 µm and L = 1 µm with a 10 µA tail, on a supply of its own.
 
 ## 7 Results
 

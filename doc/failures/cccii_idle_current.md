@@ -14,4 +14,4 @@ A translinear loop holds the idle current only when every device in it sees the 
 
 ## 3 Fix
 
-The loop now uses a replica of the X nmos (M1), whose source sits at the level of X, and a pmos level shift (M6) matched to the X pmos. The output pair idles at I_0 whatever the body effect. The schematic conveyor deck at typical gave an idle current of 58.7 nA, a_X of 0.82 and an X pole near 60 kHz. The cccii bench now prints a_X and r_x at every corner.
+The loop now uses a replica of the X nmos (M1), whose source sits at the level of X, and a pmos level shift (M6) matched to the X pmos. The output pair now idles near I_0 whatever the body effect, though not at it, since X sits a few millivolts below the replica's source and M3 has half the Vds of M1. The schematic conveyor deck at typical gave an idle current of 58.7 nA, a_X of 0.82 and an X pole near 60 kHz. The cccii bench now prints a_X and r_x at every corner.

@@ -17,4 +17,4 @@ Two effects met at the code step.
 
 ## 3 Fix
 
-The logic's outputs reach the analog side 1 µs after the clock edge, with 1 µs code edges, and the start-up decks run with tmax = 1 µs. No step is then redone past an Icarus event. abstol is 1e-14 in these decks, far below the 25 nA bias unit. The code now crosses the level shifters' threshold about 1.5 µs later than before, which makes startup_ms later by the same amount, the conservative direction. A smaller tmax alone (0.25 µs), rshunt, gmin, itl4, KLU and trapezoidal integration did not remove the stop. After the fix the three start-up benches gave a figure at the three corners and the seven crossings of run C1 in the crossings record.
+The logic's outputs reach the analog side 1 µs after the clock edge, with 1 µs code edges, and the start-up decks run with tmax = 1 µs. No step is then redone past an Icarus event. abstol is 1e-14 in these decks, far below the 25 nA bias unit. The code now crosses the level shifters' threshold about 1.5 µs later than before, which makes startup_ms later by the same amount, the conservative direction. A smaller tmax alone (0.25 µs), rshunt, gmin, itl4, KLU and trapezoidal integration did not remove the stop. After the fix the three start-up benches gave a figure at the three corners and at the seven crossings of run C1. The crossings record now keeps a later run.
