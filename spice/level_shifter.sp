@@ -32,7 +32,11 @@ XMPL  a    vdd  vdd  vdd  sg13_hv_pmos w=10u  l=0.5u  ; off, leaks a above the M
 * every corner. A tail with every group open for a moment collapsed to
 * 0 V and surged through the next group to close (failure note 'Outputs
 * kicked at a select code step').
-XMN3  out  a    vss  vss  sg13_hv_nmos w=0.3u l=120u  ; weak pull-down, about 0.5 uA
+* The long limiter's gate sits on vdd, not on a. On a, its 180 fF made a
+* lag the vdd ramp by more than a threshold, and MP3 raised every select bit
+* at power-up with vddc absent.
+XMN3  out  a    lim  vss  sg13_hv_nmos w=1u   l=0.5u  ; fall switch, small gate on a
+XMN4  lim  vdd  vss  vss  sg13_hv_nmos w=0.3u l=120u  ; fall limiter, about 0.5 uA
 XMP3  out  a    vdd  vdd  sg13_hv_pmos w=2u   l=0.5u  ; about 100 fF of switch gates
 
 * b ballast

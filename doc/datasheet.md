@@ -105,20 +105,20 @@ The core is drawn by layout/core.tcl in Magic from the kit's device generators, 
 
 Matching is drawn as follows. OTA4's fifteen unit pairs are one interdigitated row with dummies at its ends, and its pmos mirrors and nmos sinks are common-centroid rows with dummies. The conveyor's Z mirrors are common-centroid with dummies, their rhigh sources are folded halves interleaved in the same order, and the four source bypass capacitors sit in two mirrored pairs. OTA3's pair and mirror are split into two units each, common-centroid with dummies. C_L is a 4 × 4 array of 20.4 µm units. Every block is ringed by a substrate guard ring, and Magic's GDS gains the EXTBlock and nSD layers of its poly resistors in layout/resistor_layers.py.
 
-The core alone is judged by signoff/core.toml. The table below gives run K1, `signoff run signoff/core.toml` on commit fef857f's layout, whose verdict was SIGNOFF PASS.
+The core alone is judged by signoff/core.toml. The table below gives run K2, `signoff run signoff/core.toml` on commit 76af34a, whose verdict was SIGNOFF PASS.
 
 | item | result |
 |---|---|
 | DRC, the kit's KLayout deck with latch-up and wide-metal rules | 0 errors |
 | LVS against spice/core.sp and its blocks | match |
-| extraction, capacitance only | 1626 fF of wiring |
-| area | 86 762 µm² (546 µm × 159 µm) |
-| core_c_k50, β·a_X·C_L at 1 kHz and k = 50, 200 pF to 333 pF | 259.3 pF at tt, 282.8 pF at slow, 235.0 pF at fast |
+| extraction, capacitance only | 1706 fF of wiring |
+| area | 87 588 µm² (551.5 µm × 158.8 µm) |
+| core_c_k50, β·a_X·C_L at 1 kHz and k = 50, 200 pF to 333 pF | 260.4 pF at tt, 283.7 pF at slow, 236.3 pF at fast |
 | planted fault, OTA4's outputs crossed in the routing | caught by LVS |
 
 LVS compares a cap_cmim's two terminals as interchangeable, so the plates of the four bypass capacitors were read from the extracted netlist, where each top plate is on its mirror source.
 
-The project measures two of the kit's rules again on the built GDS with layout/rule_margins.py, as own rows of run K1 with a bound of at least 0. The table below gives the least margin of each. A margin of 2 µm or more prints as 2 µm.
+The project measures two of the kit's rules again on the built GDS with layout/rule_margins.py, as own rows of run K2 with a bound of at least 0. The table below gives the least margin of each. A margin of 2 µm or more prints as 2 µm. The layer numbers come from the kit's layer map. No TopMetal2 is drawn, so its row counts the spacings under the rule beside wide TopMetal2 lines, at most 0, and prints no margin.
 
 | rule | least margin |
 |---|---|
@@ -128,17 +128,18 @@ The project measures two of the kit's rules again on the built GDS with layout/r
 | Metal3 beside a line wider than 0.39 µm | 0.26 µm |
 | Metal4 beside a line wider than 0.39 µm | 1.05 µm |
 | Metal5 beside a line wider than 0.39 µm | 0.00 µm, the C_L plates at the 0.6 µm rule for lines wider than 10 µm |
-| TopMetal2 beside a line wider than 5 µm | no TopMetal2 is drawn |
+| TopMetal2 beside a line wider than 5 µm | 0 spacings under the rule, no TopMetal2 is drawn |
 
-The wiring of the nets between the blocks, from the extracted netlist of run K1, is given below against the estimates that the schematic carried before the core was drawn.
+The wiring of the nets between the blocks, from the extracted netlist of run K2, is given below against the estimates that the schematic carried before the core was drawn.
 
 | net | drawn wiring | former estimate |
 |---|---|---|
 | x | 80 fF | 20 fF |
-| vz | 114 fF | 10 fF |
-| t1, t2 | 28 fF, 84 fF | in the 30 fF of outp and outn |
+| vz | 111 fF | 10 fF |
+| t1, t2 | 29 fF, 84 fF | in the 30 fF of outp and outn |
 | OTA4 mirror nets d1, d2 | 106 fF, 103 fF | 8 fF |
 | conveyor Z mirror nets d3, d4 | 22 fF, 13 fF | 4 fF |
+| section enables c3 to c0 | 2.1 fF to 2.2 fF inside the core | 10 fF a bit from the section gates to the core, kept in the multiplier |
 
 ## 6 Conditions
 

@@ -10,8 +10,20 @@ The modes changed the device list, so signoff drew the 30 mismatch samples again
 
 ## 2 Cause
 
-Sample 2's offset at k = 100 is a small difference of large terms. An operating point of that sample at code 10 gave 67.9 mV. With the mismatch draw removed (mm_ok=0) from OTA4's tail units alone it gave −7.0 mV, from OTA4's bleeds alone 14.1 mV, and from the fixture's reference mirror alone 3.6 mV, while removing it from the bias tree, the section enables, the level shifters and the ready detector moved it only to 66.9 mV. Each of those removals shifts β or every bias current by a percent or so, so the offset at k = 100 of this sample depends steeply on β, as the offset_k100 attempts found ('each multiplier term doubles with beta'). OTA4's diode of 10.8 µm² has 1.7 times the threshold spread of the former 32 µm², which widens the spread of β.
+The figures of this section and the next come from one-off decks, not kept, made from run E4's fc deck of tt sample 2 (`signoff run signoff/demkap.toml` on commit 76af34a). Each runs the operating point and the AC sweep at code 10 and reads the −3 dB point, which gives 358.1 Hz for sample 2 and 515.5 Hz without mismatch, against signoff's 350.9 Hz and 510.2 Hz from the same sweep. A change of size keeps the seed's sequence of draws, so each variant's sample 2 is the same draw scaled to its devices.
 
-## 3 Status
+At the operating point of sample 2 and code 10, vz sits 8.7 mV below vref, and OTA4, whose gain from vz to the outputs grows with β, turns that and its own offset into the 67.9 mV across the outputs. The transconductor's feedback doublet then works 68 mV off its centre, and the corner follows its incremental g_m. The corner falls to 0.69 of its value without mismatch, close to the 0.66 that the model's feedback tanh with V_f = 102.2 mV gives at 68 mV (section 9 of the datasheet, run E3). The offset itself is the one of offset_k100, which three recorded attempts show out of reach with this multiplier (doc/failures/offset_k100).
 
-The row is on signoff/pending with its figure. Its cause is the offset at k = 100, which three recorded attempts show out of reach with this multiplier. No attempt on this row alone has been made yet. The first to try is OTA4's tail and diode at three times their length, which brings β's spread back to the former one at about 280 µm² more gate area.
+An earlier look at this sample removed the mismatch draw (mm_ok=0) block by block and found large moves from OTA4's tail units and bleeds. Such a removal changes the draws of the devices after it in the deck, so it gives no budget for one sample. The same removal on the transconductor's output join switch alone, which is off in service, moved sample 2's offset from 67.9 mV to 5.4 mV. Over 30 samples a budget by block still holds, since the changed draws are as random as the former ones. A change of size leaves the sequence as it is.
+
+## 3 Attempts
+
+Each attempt changes the transconductor alone, which is schematic and outside the drawn core. None was kept.
+
+1. The four transconductor tails 15% stronger, 3.73 µm in place of 3.24 µm. Sample 2 gave 455.0 Hz with 57.5 mV of offset, but the corner without mismatch rose to 590.2 Hz, and the same rise would take corner_k50 at fast from 1103 Hz to about 1260 Hz, past its 1250 Hz.
+2. Both doublets at 8 to 1 in place of 4 to 1, the small devices halved to 12 µm, with the tails 15% stronger to keep the centre g_m. Sample 2 gave 382.6 Hz, but its offset rose to 80.1 mV, since the smaller devices match worse. The corner without mismatch was not measured.
+3. Both doublets near the maximally flat 13.7 to 1, 192 µm and 14 µm, with the tails and the loads 33% stronger so that the output common mode stays at 1.494 V. Sample 2 gave 431.7 Hz with 84.8 mV of offset, and the corner without mismatch fell to 303.8 Hz, below the row's 375 Hz. A wider doublet with the loads left as they were lowered the output common mode, to 1.44 V at 10 to 1 and 0.81 V at 12 to 1, which moved every corner.
+
+## 4 Status
+
+The row stays on signoff/pending with its figure from run E4, 350.9 Hz against 375 Hz at sample 2. A wider feedback doublet trades the centre g_m for range, and the current that buys it back moves the output common mode and the corners, while the cause, the offset at k = 100, is out of reach with this multiplier. The next step is the transconductor resized as a whole, loads and common-mode feedback with it, in the margins work.
