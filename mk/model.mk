@@ -8,7 +8,7 @@ OPENVAF     ?= openvaf
 MODEL_BUILD := build/model
 MODEL_OSDI  := $(MODEL_BUILD)/demkap.osdi
 
-MODEL_RUN   ?= M1
+MODEL_RUN   ?= M2
 
 .PHONY: model model-sweeps
 

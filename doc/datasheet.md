@@ -76,6 +76,21 @@ The acquisition bench, benches/acquisition.sp, applies a 20 mV differential step
 
 The power-down bench, benches/powerdown.sp, starts the filter with demkap_ctrl co-simulated, powers it down for 100 µs at 2.5 ms, and again from 5.2 ms to its end at 5.8 ms, where the current of the vdd and vddc pins is averaged over the last 100 µs. The receiver's reference is a transistor mirror fed from the PTAT current, so the opened pin draws nothing.
 
+The mode rows of run E5 are given below at the three corners. The retune rows take the larger figure of the two inputs, 0 mV and 20 mV.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| retune_kick, every judged step | at most 5 mV, designed to 2 mV | 3.69 mV | 4.13 mV | 4.50 mV |
+| kick at the first switch-on after the hold, 2 to 5 and 5 to 10 | within retune_kick | 1.42 mV, 3.69 mV | 1.12 mV, 4.13 mV | 2.35 mV, 4.03 mV |
+| kick at the first switch-on after the power-down, 2 to 5 and 5 to 10 | within retune_kick | 1.42 mV, 3.69 mV | 1.12 mV, 4.12 mV | 2.78 mV, 4.29 mV |
+| common-mode excursion at a code step, printed only | none | 14.9 mV | 13.1 mV | 17.4 mV |
+| acquisition_error, 0.4 ms after the pulse | at most 0.4 mV | 0.053 mV | 0.095 mV | 0.020 mV |
+| powerdown_current, vdd and vddc pins | at most 100 nA | 1.32 nA | 1.15 nA | 3.18 nA |
+| powerdown_output, largest differential output in power-down | at most 10 mV | 4.32 mV | 5.51 mV | 5.30 mV |
+| powerdown_release, settling after the release | at most 2 ms | 0.732 ms | 0.758 ms | 0.695 ms |
+
+The largest kick of each corner comes at a step to code 10 that switches on OTA4's group of eight units. At fast about a third of it came from the group switching and the rest with the tail step itself in an earlier look (failure note 'Outputs kicked at a select code step'). The 2 mV aim is not met and stands on signoff/pending.
+
 
 ## 4 Blocks
 
@@ -155,93 +170,112 @@ The reference is a transistor mirror fed from the PTAT current, as the receiver'
 
 ## 7 Results
 
-Every figure in this section comes from one of three runs. Run E3 is `signoff run signoff/demkap.toml` on commit f0bd7c6, the sign-off itself, with the core as its extracted netlist and every other block as schematic, and its verdict was SIGNOFF OPEN. Run V2 is `make schematic-view` on commit 4b59dd4, whose circuits and layout are those of f0bd7c6, with the core as schematic, and its verdict was SIGNOFF FAIL, because that configuration does not read signoff/pending. The one row that it failed, offset_k100, is the one on the pending list. Run M1 is `make model-sweeps` on commit 2d43d17, whose circuits are those of f0bd7c6, which runs the Verilog-A model with the parameters that the model bench characterised at each corner (section 9). The schematics carry junction areas, the blocks outside the core carry estimated wire loads, and the core's schematic carries none, since LVS refuses them in a drawn cell. signoff marks E3's rows as met on the schematic because the blocks outside the core stay schematic, and its notes list those blocks, which never include the core.
+Every figure in this section comes from one of three runs. Run E5 is `signoff run signoff/demkap.toml` as `.ci/run` runs it on a clean clone of commit 2d330a4, the sign-off itself, with the core as its extracted netlist and every other block as schematic, and its verdict was SIGNOFF OPEN. Run V3 is `make schematic-view` on the same commit, with the core as schematic, and its verdict was SIGNOFF FAIL, because that configuration does not read signoff/pending. The rows that it failed are those on the pending list. Run M2 is `make model-sweeps` on the same commit, which runs the Verilog-A model with the parameters that the model bench characterised at each corner (section 9). The schematics carry junction areas, the blocks outside the core carry estimated wire loads, and the core's schematic carries none, since LVS refuses them in a drawn cell. signoff marks E5's rows as met on the schematic because the blocks outside the core stay schematic, and its notes list those blocks, which never include the core.
 
-The table below gives every row of the specification and every own row in each view. The typical column is the tt figure. The min and max columns give the least and the greatest figure over the corners that the row names, with the corner, and over the 30 seeds for the mismatch rows. The logic and flow rows run once and do not depend on the view, so they are given for E3 alone. The model answers six rows, and the others are not modelled.
+Run E4, the same command on a clean clone of commit 76af34a, failed code_before_core with 15 at the three corners, since its level shifters let every select bit rise during the vdd ramp (failure note 'Select bits high at power-up without vddc'). Commit 2d330a4 changes no circuit but the level shifters, and every mismatch figure of E5 equals E4's.
+
+The runs that this datasheet, the design review and the failure notes cite are listed below. Their figures before run E5 are those of the earlier designs and stay as they were recorded.
+
+| run | command | commit | verdict |
+|---|---|---|---|
+| E3 | `signoff run signoff/demkap.toml`, core extracted | f0bd7c6 | SIGNOFF OPEN |
+| E4 | `signoff run signoff/demkap.toml` on a clean clone, core extracted | 76af34a | SIGNOFF FAIL, code_before_core |
+| E5 | `.ci/run` on a clean clone with an empty HOME, core extracted | 2d330a4 | SIGNOFF OPEN |
+| V2 | `make schematic-view` | 4b59dd4 | SIGNOFF FAIL, reads no pending |
+| V3 | `make schematic-view` | 2d330a4 | SIGNOFF FAIL, reads no pending, and retune_kick not measured |
+| M1 | `make model-sweeps` | 2d43d17 | no verdict, a record |
+| M2 | `make model-sweeps MODEL_RUN=M2` | 2d330a4 | no verdict, a record |
+| K1 | `signoff run signoff/core.toml` | fef857f | SIGNOFF PASS |
+| K2 | `signoff run signoff/core.toml` on a clean clone | 76af34a | SIGNOFF PASS |
+| B1 | `make offset-budget` | 9fe4aa7 | no verdict, a record |
+| C1 | `make crossings`, core schematic | recorded in 7821538 | no verdict, a record |
+| C2 | `make crossings`, core extracted | fef857f's circuits, recorded in cec16e3 | no verdict, a record |
+
+The table below gives every row of the specification and every own row in each view. The typical column is the tt figure. The min and max columns give the least and the greatest figure over the corners that the row names, with the corner, and over the 30 seeds for the mismatch rows. The logic and flow rows run once and do not depend on the view, so they are given for E5 alone. The model answers six rows, and the others are not modelled. The mode rows are given in section 3.2.
 
 | row | limit | run | min | typical | max |
 |---|---|---|---|---|---|
-| corner_k50 | 750 Hz to 1250 Hz | E3 | 899.1 Hz (slow) | 990.4 Hz | 1101.5 Hz (fast) |
-| corner_k50 | 750 Hz to 1250 Hz | V2 | 906.0 Hz (slow) | 999.5 Hz | 1112.3 Hz (fast) |
-| corner_k50 | 750 Hz to 1250 Hz | M1 | 904.6 Hz (slow) | 995.1 Hz | 1103.2 Hz (fast) |
-| tuning_ratio | at least 4.5, tt | E3 |  | 4.541 |  |
-| tuning_ratio | at least 4.5, tt | V2 |  | 4.554 |  |
-| tuning_ratio | at least 4.5, tt | M1 |  | 4.578 |  |
-| admittance_phase | at least 80° | E3 | 83.11° (slow) | 83.88° | 84.59° (fast) |
-| admittance_phase | at least 80° | V2 | 83.44° (slow) | 84.17° | 84.85° (fast) |
-| admittance_phase | at least 80° | M1 | 83.93° (slow) | 84.43° | 84.92° (fast) |
-| ceq_linearity | at most 10%, slow | E3 | 0.0125% (slow) |  | 0.0125% (slow) |
-| ceq_linearity | at most 10%, slow | V2 | 0.0123% (slow) |  | 0.0123% (slow) |
-| ceq_linearity | at most 10%, slow | M1 | 0.081% (slow) |  | 0.081% (slow) |
-| offset_sigma | σ at most 20 mV, tt | E3 |  | 10.67 mV |  |
-| offset_sigma | σ at most 20 mV, tt | V2 |  | 11.14 mV |  |
-| step_settle | at most 2.5 ms | E3 | 1.116 ms (fast) | 1.231 ms | 1.355 ms (slow) |
-| step_settle | at most 2.5 ms | V2 | 1.106 ms (fast) | 1.221 ms | 1.346 ms (slow) |
-| step_overshoot | at most 10% | E3 | 0.00019% (fast) | 0.00065% | 0.0016% (slow) |
-| step_overshoot | at most 10% | V2 | 0.00024% (fast) | 0.00053% | 0.0015% (slow) |
-| power | at most 40 µW, tt | E3 |  | 36.8 µW |  |
-| power | at most 40 µW, tt | V2 |  | 36.8 µW |  |
-| ceq_k50 | 450 pF to 550 pF, tt | E3 |  | 511.8 pF |  |
-| ceq_k50 | 450 pF to 550 pF, tt | V2 |  | 508.1 pF |  |
-| ceq_k50 | 450 pF to 550 pF, tt | M1 |  | 511.4 pF |  |
-| ceq_k100 | 750 pF to 1250 pF | E3 | 912.2 pF (fast) | 1008.1 pF | 1100.3 pF (slow) |
-| ceq_k100 | 750 pF to 1250 pF | V2 | 904.9 pF (fast) | 1001.0 pF | 1093.2 pF (slow) |
-| ceq_k100 | 750 pF to 1250 pF | M1 | 912.1 pF (fast) | 1007.8 pF | 1099.4 pF (slow) |
-| loop_margin | at least 60° | E3 | 91.59° (fast) | 91.61° | 91.64° (slow) |
-| loop_margin | at least 60° | V2 | 91.55° (fast) | 91.57° | 91.59° (slow) |
-| cmfb_margin | at least 60° | E3 | 68.26° (fast) | 69.04° | 69.61° (slow) |
-| cmfb_margin | at least 60° | V2 | 67.33° (fast) | 68.14° | 68.72° (slow) |
-| node_passivity | at least 1 µS | E3 | 3.541 µS (fast) | 3.576 µS | 3.609 µS (slow) |
-| node_passivity | at least 1 µS | V2 | 3.532 µS (fast) | 3.564 µS | 3.594 µS (slow) |
-| startup | at most 2 ms | E3 | 0.523 ms (fast) | 0.554 ms | 0.621 ms (slow) |
-| startup | at most 2 ms | V2 | 0.253 ms (fast) | 0.379 ms | 0.62 ms (slow) |
-| model_agreement | at most 10% | E3 | 0.156% (fast) | 0.473% | 0.615% (slow) |
-| model_agreement | at most 10% | V2 | 0.142% (fast) | 0.388% | 0.551% (slow) |
-| logic_bench | 0 | E3 |  | 0 |  |
-| logic_reset | 0 | E3 |  | 0 |  |
-| flow_setup | at least 0 ns | E3 |  | 76.83 ns |  |
-| flow_hold | at least 0 ns | E3 |  | 0.309 ns |  |
-| flow_violations | 0 | E3 |  | 0 |  |
-| ceq_dc25 | at most 10% | E3 | 0.192% (slow) | 0.432% | 1.043% (fast) |
-| ceq_dc25 | at most 10% | V2 | 0.192% (slow) | 0.431% | 1.041% (fast) |
-| ceq_dc60 | at most 10% | E3 | 1.061% (slow) | 2.186% | 5.179% (fast) |
-| ceq_dc60 | at most 10% | V2 | 1.06% (slow) | 2.184% | 5.173% (fast) |
-| offset_k100 | 3σ at most 25 mV, tt | E3 |  | 59.47 mV (3σ bound) |  |
-| offset_k100 | 3σ at most 25 mV, tt | V2 |  | 67.41 mV (3σ bound) |  |
-| corner_k50_mismatch | 750 Hz to 1250 Hz, tt | E3 | 923.6 Hz |  | 1051.5 Hz |
-| corner_k50_mismatch | 750 Hz to 1250 Hz, tt | V2 | 926.9 Hz |  | 1053.1 Hz |
-| corner_k100_mismatch | 375 Hz to 625 Hz, tt | E3 | 443.4 Hz |  | 523.3 Hz |
-| corner_k100_mismatch | 375 Hz to 625 Hz, tt | V2 | 454.2 Hz |  | 541.1 Hz |
-| conveyor_gain | at least 0.75 | E3 | 0.823 (slow) | 0.826 | 0.827 (fast) |
-| conveyor_gain | at least 0.75 | V2 | 0.823 (slow) | 0.826 | 0.827 (fast) |
-| conveyor_rx | at most 330 kΩ | E3 | 266.9 kΩ (fast) | 282.0 kΩ | 298.4 kΩ (slow) |
-| conveyor_rx | at most 330 kΩ | V2 | 266.9 kΩ (fast) | 282.0 kΩ | 298.5 kΩ (slow) |
-| startup_slow_vdd | at most 2 ms | E3 | 1.475 ms (tt) | 1.475 ms | 1.613 ms (slow) |
-| startup_slow_vdd | at most 2 ms | V2 | 1.469 ms (tt) | 1.469 ms | 1.614 ms (slow) |
-| code_before_core | 0 | E3 | 0 (fast) | 0 | 0 (tt) |
-| code_before_core | 0 | V2 | 0 (fast) | 0 | 0 (tt) |
-| ota2_margin | at least 60° | E3 | 88.9° (fast) | 95.11° | 99.89° (slow) |
-| ota2_margin | at least 60° | V2 | 93.98° (fast) | 100.1° | 105.2° (slow) |
-| ota3_margin | at least 60° | E3 | 82.45° (fast) | 83.09° | 83.77° (slow) |
-| ota3_margin | at least 60° | V2 | 83.4° (fast) | 84.1° | 84.84° (slow) |
-| vref_node | at most 0.5 | E3 | 0.17 (slow) | 0.186 | 0.207 (fast) |
-| vref_node | at most 0.5 | V2 | 0.164 (slow) | 0.181 | 0.201 (fast) |
-| conveyor_margin | at least 60° | E3 | 90.89° (fast) | 91.27° | 91.73° (slow) |
-| conveyor_margin | at least 60° | V2 | 90.27° (fast) | 90.68° | 91.17° (slow) |
-| node_q | at most 5 | E3 | 1.106 (slow) | 1.543 | 2.354 (fast) |
-| node_q | at most 5 | V2 | 1.263 (tt) | 1.263 | 1.857 (fast) |
-| model_alpha | 1.9 to 2.1 | E3 | 1.938 (fast) | 1.943 | 1.943 (slow) |
-| model_alpha | 1.9 to 2.1 | V2 | 1.938 (fast) | 1.943 | 1.943 (slow) |
+| corner_k50 | 750 Hz to 1250 Hz | E5 | 899.3 Hz (slow) | 990.9 Hz | 1103 Hz (fast) |
+| corner_k50 | 750 Hz to 1250 Hz | V3 | 906.1 Hz (slow) | 999.9 Hz | 1114 Hz (fast) |
+| corner_k50 | 750 Hz to 1250 Hz | M2 | 902.0 Hz (slow) | 991.1 Hz | 1097.4 Hz (fast) |
+| tuning_ratio | at least 4.5, tt | E5 |  | 4.544 |  |
+| tuning_ratio | at least 4.5, tt | V3 |  | 4.556 |  |
+| tuning_ratio | at least 4.5, tt | M2 |  | 4.578 |  |
+| admittance_phase | at least 80° | E5 | 83.16° (slow) | 83.92° | 84.64° (fast) |
+| admittance_phase | at least 80° | V3 | 83.49° (slow) | 84.22° | 84.90° (fast) |
+| admittance_phase | at least 80° | M2 | 83.94° (slow) | 84.44° | 84.92° (fast) |
+| ceq_linearity | at most 10%, slow | E5 | 0.01212% (slow) |  | 0.01212% (slow) |
+| ceq_linearity | at most 10%, slow | V3 | 0.01187% (slow) |  | 0.01187% (slow) |
+| ceq_linearity | at most 10%, slow | M2 | 0.081% (slow) |  | 0.081% (slow) |
+| offset_sigma | σ at most 20 mV, tt | E5 |  | 12.77 mV |  |
+| offset_sigma | σ at most 20 mV, tt | V3 |  | 12.49 mV |  |
+| step_settle | at most 2.5 ms | E5 | 1.114 ms (fast) | 1.230 ms | 1.355 ms (slow) |
+| step_settle | at most 2.5 ms | V3 | 1.105 ms (fast) | 1.221 ms | 1.346 ms (slow) |
+| step_overshoot | at most 10% | E5 | 0.0004149% (fast) | 0.0005257% | 0.001452% (slow) |
+| step_overshoot | at most 10% | V3 | 0.0002388% (fast) | 0.0005753% | 0.001356% (slow) |
+| power | at most 40 µW, tt | E5 |  | 35.80 µW |  |
+| power | at most 40 µW, tt | V3 |  | 35.80 µW |  |
+| ceq_k50 | 450 pF to 550 pF, tt | E5 |  | 513.8 pF |  |
+| ceq_k50 | 450 pF to 550 pF, tt | V3 |  | 510.1 pF |  |
+| ceq_k50 | 450 pF to 550 pF, tt | M2 |  | 513.4 pF |  |
+| ceq_k100 | 750 pF to 1250 pF | E5 | 916.6 pF (fast) | 1012 pF | 1104 pF (slow) |
+| ceq_k100 | 750 pF to 1250 pF | V3 | 909.3 pF (fast) | 1005 pF | 1097 pF (slow) |
+| ceq_k100 | 750 pF to 1250 pF | M2 | 916.7 pF (fast) | 1011.8 pF | 1103.1 pF (slow) |
+| loop_margin | at least 60° | E5 | 91.58° (fast) | 91.60° | 91.63° (slow) |
+| loop_margin | at least 60° | V3 | 91.55° (fast) | 91.56° | 91.59° (slow) |
+| cmfb_margin | at least 60° | E5 | 68.23° (fast) | 69.03° | 69.61° (slow) |
+| cmfb_margin | at least 60° | V3 | 67.29° (fast) | 68.12° | 68.71° (slow) |
+| node_passivity | at least 1 µS | E5 | 3.561 µS (fast) | 3.589 µS | 3.618 µS (slow) |
+| node_passivity | at least 1 µS | V3 | 3.552 µS (fast) | 3.577 µS | 3.604 µS (slow) |
+| startup | at most 2 ms | E5 | 0.8642 ms (fast) | 0.9312 ms | 0.9967 ms (slow) |
+| startup | at most 2 ms | V3 | 0.8383 ms (fast) | 0.9052 ms | 0.9920 ms (slow) |
+| model_agreement | at most 10% | E5 | 0.01813% (tt) | 0.01813% | 0.5147% (fast) |
+| model_agreement | at most 10% | V3 | 0.03272% (tt) | 0.03272% | 0.5362% (fast) |
+| logic_bench | 0 | E5 |  | 0 |  |
+| logic_reset | 0 | E5 |  | 0 |  |
+| flow_setup | at least 0 ns | E5 |  | 76.33 ns |  |
+| flow_hold | at least 0 ns | E5 |  | 0.3012 ns |  |
+| flow_violations | 0 | E5 |  | 0 |  |
+| ceq_dc25 | at most 10% | E5 | 0.1903% (slow) | 0.4268% | 1.026% (fast) |
+| ceq_dc25 | at most 10% | V3 | 0.1898% (slow) | 0.4261% | 1.024% (fast) |
+| ceq_dc60 | at most 10% | E5 | 1.051% (slow) | 2.158% | 5.087% (fast) |
+| ceq_dc60 | at most 10% | V3 | 1.049% (slow) | 2.156% | 5.080% (fast) |
+| offset_k100 | 3σ at most 25 mV, tt | E5 |  | 76.99 mV (3σ bound) |  |
+| offset_k100 | 3σ at most 25 mV, tt | V3 |  | 79.02 mV (3σ bound) |  |
+| corner_k50_mismatch | 750 Hz to 1250 Hz, tt | E5 | 876.2 Hz |  | 1070 Hz |
+| corner_k50_mismatch | 750 Hz to 1250 Hz, tt | V3 | 934.2 Hz |  | 1055 Hz |
+| corner_k100_mismatch | 375 Hz to 625 Hz, tt | E5 | 350.9 Hz |  | 548.4 Hz |
+| corner_k100_mismatch | 375 Hz to 625 Hz, tt | V3 | 453.6 Hz |  | 535.9 Hz |
+| conveyor_gain | at least 0.75 | E5 | 0.8233 (slow) | 0.8259 | 0.8270 (fast) |
+| conveyor_gain | at least 0.75 | V3 | 0.8232 (slow) | 0.8259 | 0.8269 (fast) |
+| conveyor_rx | at most 330 kΩ | E5 | 266.9 kΩ (fast) | 282.0 kΩ | 298.4 kΩ (slow) |
+| conveyor_rx | at most 330 kΩ | V3 | 267.0 kΩ (fast) | 282.0 kΩ | 298.5 kΩ (slow) |
+| startup_slow_vdd | at most 2 ms | E5 | 1.040 ms (slow) | 1.542 ms | 1.542 ms (tt) |
+| startup_slow_vdd | at most 2 ms | V3 | 1.050 ms (slow) | 1.536 ms | 1.536 ms (tt) |
+| code_before_core | 0 | E5 | 0 (tt) | 0 | 0 (tt) |
+| code_before_core | 0 | V3 | 0 (tt) | 0 | 0 (tt) |
+| ota2_margin | at least 60° | E5 | 88.97° (fast) | 95.17° | 99.93° (slow) |
+| ota2_margin | at least 60° | V3 | 94.05° (fast) | 100.2° | 105.2° (slow) |
+| ota3_margin | at least 60° | E5 | 82.16° (fast) | 82.83° | 83.54° (slow) |
+| ota3_margin | at least 60° | V3 | 83.14° (fast) | 83.86° | 84.61° (slow) |
+| vref_node | at most 0.5 | E5 | 0.1697 (slow) | 0.1870 | 0.2081 (fast) |
+| vref_node | at most 0.5 | V3 | 0.1647 (slow) | 0.1816 | 0.2022 (fast) |
+| conveyor_margin | at least 60° | E5 | 90.89° (fast) | 91.27° | 91.73° (slow) |
+| conveyor_margin | at least 60° | V3 | 90.27° (fast) | 90.68° | 91.17° (slow) |
+| node_q | at most 5 | E5 | 1.115 (slow) | 1.539 | 2.344 (fast) |
+| node_q | at most 5 | V3 | 1.259 (tt) | 1.259 | 1.847 (fast) |
+| model_alpha | 1.9 to 2.1 | E5 | 1.938 (fast) | 1.943 | 1.943 (slow) |
+| model_alpha | 1.9 to 2.1 | V3 | 1.938 (fast) | 1.943 | 1.943 (slow) |
 
-Every row except offset_k100 is met in E3 and V2. The stretch rows are missed in both views: the least phase is 83.11° (E3) and 83.44° (V2) at slow against 85°, and the offset sigma is 10.67 mV (E3) and 11.14 mV (V2) against 10 mV. The two views draw different mismatch samples, because their device lists differ. The tuning ratio meets its row with a thin margin, 4.541 against 4.5 in E3.
+Every row except offset_k100 and corner_k100_mismatch is met in E5, and both stand on signoff/pending (section 13). In V3 every row is met except offset_k100 and retune_kick, which gave no figure because its run at tt with 20 mV of input stopped at a code step, and which read 7.00 mV at fast (failure note 'Outputs kicked at a select code step', section 5). That miss of the schematic view stands on signoff/pending too. doc/views/schematic/ holds V3's table and values as signoff wrote them. Its run.txt notes changes not yet committed, which were the four plots that `make plots` had rewritten in that clone, and no source. The stretch rows are missed in both views: the least phase is 83.16° (E5) and 83.49° (V3) at slow against 85°, and the offset sigma is 12.77 mV (E5) and 12.49 mV (V3) against 10 mV. The two views draw different mismatch samples, because their device lists differ. The tuning ratio meets its row with a thin margin, 4.544 against 4.5 in E5.
 
-The four planted faults of run E3 were each caught by the row that they name. A second copy of the OTA3 bias branch took the corner at k = 50 to 1709 Hz to 2104 Hz and failed corner_k50. OTA2 left without its ldeg override failed ceq_k50 with 310.1 pF, and as a second entry the model's α in model_alpha, which read 1.127 to 1.227 over the corners. The clamp's upper bound set to 11 in demkap_ctrl failed logic_bench with 3 failed checks. The fault in the layout, OTA4's outputs crossed, is caught by LVS in signoff/core.toml (section 5). The power at typical is 11.151 µA from vdd and 0.27 pA from vddc, and the feedback stage draws its 10.0 µA from a supply of its own and is not counted.
+The five planted faults of run E5 were each caught by the row that they name. A second copy of the OTA3 bias branch took the corner at k = 50 to 1709.6 Hz to 2107.3 Hz and failed corner_k50. OTA2 left without its ldeg override failed ceq_k50 with 311.2 pF, and as a second entry the model's α in model_alpha, which read 1.127 to 1.227 over the corners. The clamp's upper bound set to 11 in demkap_ctrl failed logic_bench with 4 failed checks, and an acquisition that ends one cycle early failed it with 8. The fault in the layout, OTA4's outputs crossed, is caught by LVS in signoff/core.toml (section 5). The power at typical is 35.80 µW, 10.849 µA from vdd and 0.29 pA from vddc, and the feedback stage draws its 10.0 µA from a supply of its own and is not counted.
 
-Run E3 took 5 min 59 s of wall time on an 8-core machine, and run V2 about 5 min. The sign-off's faults took 57 s of it. CI on a clean clone of commit 62c21e9 with an empty HOME, `.ci/run`, which builds the logic, the layout and the model and runs `make sim` and then `make test` with both sign-off configurations, took 7 min 52 s of wall time on the same machine against the specification's aim of 30 minutes, and its table of values equalled run E3's.
+CI on a clean clone of commit 2d330a4 with an empty HOME, `.ci/run`, which builds the logic, the layout and the model and runs `make sim` and then `make test` with both sign-off configurations, took 37 min 5 s of wall time on an 8-core machine, against the specification's aim of 30 minutes. Run E5 is its sign-off of signoff/demkap.toml, whose rows took 29 min 32 s and whose faults 5 min 5 s. The offset and fc benches took 2.2 of its 3.7 hours of ngspice runs, one thread a run, since the operating point of each mismatch sample now needs ngspice's dynamic gmin stepping, about 35 s a point in a one-off deck of sample 2 at code 10, not kept. The aim stands on signoff/pending. The same CI ran signoff/core.toml to SIGNOFF PASS with the figures of run K2 (section 5).
 
 ## 8 Curves
 
-The plots below are generated by mk/plots.py through `make plots` from the run folders of run E3, with Matplotlib. The model's curves come from running the model again with the parameter cards that E3's model bench wrote at each corner.
+The plots below are generated by mk/plots.py through `make plots` from the run folders of run E5, with Matplotlib. The model's curves come from running the model again with the parameter cards that E5's model bench wrote at each corner.
 
 The corner against the select code at the three corners is shown below. The lines are the model, and the points are the transistor filter of the fc bench at codes 2, 5 and 10.
 
@@ -261,7 +295,7 @@ The output offset at tt over the 30 mismatch seeds is shown below at k = 50 and 
 
 ## 9 Model
 
-model/demkap.va is a Verilog-A model of the whole filter, module demkap_model with the ports inp, inn, outp, outn, k3 to k0 and vss, compiled by OpenVAF with `make model`. It is continuous-time only, since OpenVAF compiles cross, timer, transition, idtmod and absdelay into wrong results, so it decodes the select pins with a smooth threshold. Voltages inside the multiplier are deviations from vref. Its equations follow the blocks as the table below gives them.
+model/demkap.va is a Verilog-A model of the whole filter, module demkap_model with the ports inp, inn, outp, outn, k3 to k0, pd and vss, compiled by OpenVAF with `make model`. It is continuous-time only, since OpenVAF compiles cross, timer, transition, idtmod and absdelay into wrong results, so it decodes the select pins and pd with a smooth threshold. With pd high every current into the outputs is off, the outputs are joined by g_join, 10 µS for the transconductor's join switch, and each leaks to vss through g_leak, 1 nS, so that no node floats. Both are left at their defaults and not characterised. Voltages inside the multiplier are deviations from vref. Its equations follow the blocks as the table below gives them.
 
 | block | model | parameters |
 |---|---|---|
@@ -276,7 +310,7 @@ model/demkap.va is a Verilog-A model of the whole filter, module demkap_model wi
 
 β, the pole and the zero follow the code by linear interpolation between the characterised codes, and β is zero at code 0.
 
-The model bench, model/characterise.py, is the command bench model of the sign-off. At each corner it simulates the blocks from the sign-off netlist through the corner's header, each at its real bias from the bias tree. The transconductor's pairs are swept with the outputs held. OTA1, OTA2 and OTA3 are swept alone for their linear ranges, and the VCVS closed for α. The core is run with vy driven and vz held for a_X, r_x, C_L, the leakage and the damper, and with a current injected at vz at codes 2, 5 and 10 for r_z, the pole and zero and β. It then runs the transistor filter and the model in the fc bench's fixture at k = 50 and prints the difference of their corners as model.fc_error_pct, beside every parameter. It shares no result with another bench and writes no cache. The table below gives the parameters of run E3, characterised with the core as its extracted netlist and every other block as schematic.
+The model bench, model/characterise.py, is the command bench model of the sign-off. At each corner it simulates the blocks from the sign-off netlist through the corner's header, each at its real bias from the bias tree. The transconductor's pairs are swept with the outputs held. OTA1, OTA2 and OTA3 are swept alone for their linear ranges, and the VCVS closed for α. The core is run with vy driven and vz held for a_X, r_x, C_L, the leakage and the damper, and with a current injected at vz at codes 2, 5 and 10 for r_z, the pole and zero and β. It then runs the transistor filter and the model in the fc bench's fixture at k = 50 and prints the difference of their corners as model.fc_error_pct, beside every parameter. It shares no result with another bench and writes no cache. The table below gives the parameters of run E5, characterised with the core as its extracted netlist and every other block as schematic.
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
@@ -290,28 +324,28 @@ The model bench, model/characterise.py, is the command bench model of the sign-o
 | C_L | 10.09 pF | 11.09 pF | 9.11 pF |
 | Z offset current at vz | −204 pA | −133 pA | −530 pA |
 | r_z, V_3 | 2.680 MΩ, 67.1 mV | 2.699 MΩ, 61.3 mV | 2.661 MΩ, 76.5 mV |
-| β at codes 2, 5 and 10 | 12.51, 31.13, 61.83 | 12.47, 31.02, 61.62 | 12.56, 31.25, 62.04 |
-| vz pole at codes 2, 5 and 10 | 83.1, 66.7, 50.9 kHz | 81.3, 65.6, 50.0 kHz | 85.8, 68.6, 52.2 kHz |
-| vz zero at codes 2, 5 and 10 | 6.82, 3.73, 2.07 MHz | 5.06, 2.90, 1.63 MHz | 11.0, 5.54, 2.98 MHz |
-| multiplier leakage | 5.65 nS | 5.67 nS | 5.62 nS |
+| β at codes 2, 5 and 10 | 12.56, 31.25, 62.08 | 12.51, 31.12, 61.83 | 12.63, 31.41, 62.36 |
+| vz pole at codes 2, 5 and 10 | 83.2, 66.9, 51.1 kHz | 81.4, 65.7, 50.2 kHz | 85.9, 68.8, 52.4 kHz |
+| vz zero at codes 2, 5 and 10 | 6.81, 3.73, 2.07 MHz | 5.05, 2.90, 1.63 MHz | 11.0, 5.56, 2.98 MHz |
+| multiplier leakage | 5.67 nS | 5.69 nS | 5.65 nS |
 | R_d, C_d | 48.7 kΩ, 7.84 pF | 53.4 kΩ, 8.52 pF | 44.1 kΩ, 7.13 pF |
-| corner at k = 50, transistors | 990.4 Hz | 899.1 Hz | 1101.5 Hz |
-| corner at k = 50, model | 995.1 Hz | 904.6 Hz | 1103.2 Hz |
-| model_agreement, at most 10% | 0.47% | 0.62% | 0.16% |
+| corner at k = 50, transistors | 990.9 Hz | 899.3 Hz | 1103.1 Hz |
+| corner at k = 50, model | 991.1 Hz | 902.0 Hz | 1097.4 Hz |
+| model_agreement, at most 10% | 0.018% | 0.30% | 0.51% |
 
-The model leaves out what does not move the corner. Its vz node is one pole and one zero, while OTA3's output roll-off and OTA4's gate capacitance shape the transistors' vz impedance above the pole, so the fitted zeros move with the fit band and sit above the R_e·C_e of the lag-lead, 2.07 MHz against about 0.85 MHz at code 10 and tt, while the poles hold. β is real in the model. The transconductor's multi-tanh doublets are modelled as one tanh each, and the VCVS's own offset is left out. The VCVS is modelled as OTA2 inverting OTA1's tanh, which curves more than the degenerated pairs, so the model's C_eq moves more with drive than the transistors' does, 0.081% (run M1, model) against 0.012% (run E3, extracted core) from 5 mV to 15 mV at slow. The parts left out were found while the bench was built, from its fits and from one-off comparisons with the transistors that are not kept in the project.
+The model leaves out what does not move the corner. Its vz node is one pole and one zero, while OTA3's output roll-off and OTA4's gate capacitance shape the transistors' vz impedance above the pole, so the fitted zeros move with the fit band and sit above the R_e·C_e of the lag-lead, 2.07 MHz against about 0.85 MHz at code 10 and tt, while the poles hold. β is real in the model. The transconductor's multi-tanh doublets are modelled as one tanh each, and the VCVS's own offset is left out. The VCVS is modelled as OTA2 inverting OTA1's tanh, which curves more than the degenerated pairs, so the model's C_eq moves more with drive than the transistors' does, 0.081% (run M2, model) against 0.012% (run E5, extracted core) from 5 mV to 15 mV at slow. The parts left out were found while the bench was built, from its fits and from one-off comparisons with the transistors that are not kept in the project.
 
-Records too long for CI run on the model. `make model-sweeps` writes doc/model_sweeps.md, run M1, with the model's rows at the three corners, the model and the transistors at k = 50 from 0 °C to 70 °C at typical, the model's corner at every code from 2 to 10 over that range, and its C_eq at k = 50 against a 1 kHz drive from 1 mV to 50 mV. Over temperature the difference between model and transistors stays at 0.53% or less, the corner at code 5 moves 0.6% from 0 °C to 70 °C, and C_eq rises 1.4% from 1 mV to 50 mV of drive.
+Records too long for CI run on the model. `make model-sweeps` writes doc/model_sweeps.md, run M2, with the model's rows at the three corners, the model and the transistors at k = 50 from 0 °C to 70 °C at typical, the model's corner at every code from 2 to 10 over that range, and its C_eq at k = 50 against a 1 kHz drive from 1 mV to 50 mV. Over temperature the difference between model and transistors stays at 0.06% or less, the corner at code 5 moves 0.5% from 0 °C to 70 °C, and C_eq rises 1.4% from 1 mV to 50 mV of drive.
 
 ## 10 Control logic
 
-demkap_ctrl, rtl/demkap_ctrl.sv, passes analog_ready through a two-stage synchroniser, holds code 0 for 512 cycles of synchronised ready, and then drives the stored code. k_load stores k_code clamped to 2 to 10 and sets k_clamped when it clamps, and a load during the hold is applied at its end. The command bench logic, tb/logic.py, builds the logic, its two Icarus benches and the model from the sources, and runs three parts.
+demkap_ctrl, rtl/demkap_ctrl.sv, passes analog_ready through a two-stage synchroniser, holds code 0 for 512 cycles of synchronised ready, and then drives the stored code. k_load stores k_code clamped to 2 to 10 and sets k_clamped when it clamps, and a load during the hold is applied at its end. An acquire pulse drives code 2 for ACQUIRE_CYCLES cycles from its last cycle and then the stored code, and a load meanwhile is stored and applied at its end. A fall of synchronised ready returns the code to 0 and restarts the hold. pd clears the sequence asynchronously, so a pulse shorter than a clock period is not lost, and keeps the stored code. The command bench logic, tb/logic.py, builds the logic, its two Icarus benches and the model from the sources, and runs three parts.
 
 1. The reset test, tb/demkap_ctrl_reset_tb.sv, holds reset from time 0 with every input unknown and samples k and k_clamped 1160 times through reset, release, a whole hold with loads and a second reset between clock edges. Any x or z bit counts in logic.unknown_outputs.
-2. The cycle bench, tb/demkap_ctrl_tb.sv, checks the hold at exactly 514 clock edges, the clamp of all 16 codes, ready falling mid-hold, a load during the hold, a reset mid-hold, and that reset clears k without a clock edge.
-3. The co-simulation, tb/logic_cosim.sp, runs demkap_ctrl in Icarus under d_cosim around the Verilog-A model through OpenVAF, with the four level shifters from the sign-off netlist on the select pins, for 280 µs. C_eq is read from the model's terminals as the current that a slow differential ramp draws, with the inputs on the same ramp so that the transconductor cancels. Each check compares the code at the pins, the shifted code and C_eq with the model's own a_X·α·β·C_L at that code.
+2. The cycle bench, tb/demkap_ctrl_tb.sv, checks the hold at exactly 514 clock edges, the clamp of all 16 codes, ready falling mid-hold, a load during the hold, a reset mid-hold, and that reset clears k without a clock edge. For the modes it checks code 2 for exactly 4096 edges after an acquire pulse and after one held three cycles, a second pulse that restarts the count, a load during acquisition, a pulse during the hold that starts acquisition at its end, a pulse dropped while ready is low, a fall of ready during acquisition, and pd as a pulse shorter than a clock period, during acquisition, during the hold and held.
+3. The co-simulation, tb/logic_cosim.sp, runs demkap_ctrl in Icarus under d_cosim around the Verilog-A model through OpenVAF, with the four level shifters from the sign-off netlist on the select pins, for 390 µs. ACQUIRE_CYCLES is set to 100 there, which keeps the run short. C_eq is read from the model's terminals as the current that a slow differential ramp draws, with the inputs on the same ramp so that the transconductor cancels. Each check compares the code at the pins, the shifted code and C_eq with the model's own a_X·α·β·C_L at that code.
 
-The checks of the co-simulation are listed below. In run E3 each passed, and logic.failures and logic.unknown_outputs were 0.
+The checks of the co-simulation are listed below. In run E5 each passed, and logic.failures and logic.unknown_outputs were 0.
 
 | check | what it shows |
 |---|---|
@@ -324,16 +358,21 @@ The checks of the co-simulation are listed below. In run E3 each passed, and log
 | ready_fall, ready_fall_mid_hold | a fall of ready drives code 0 once it has passed the synchroniser, and a fall mid-hold starts the hold again from the next rise |
 | load_during_hold | a load during the hold is applied at its end |
 | reset_mid_hold | a reset mid-hold drives code 0, restores the stored code 5, and the hold starts again after release |
+| acquisition | an acquire pulse drives code 2 for 100 cycles, then the stored code |
+| acquire_load_restart | a load and a second pulse during acquisition, so code 2 lasts 100 cycles from the second pulse and the loaded code follows |
+| pd_short_pulse | a pd pulse of 30 ns between two clock edges drives code 0 and restarts the hold |
+| acquire_in_hold | a pulse during that hold starts acquisition at its end |
+| model_power_down | inside a 5 µs pd pulse the inputs step 10 mV off the output ramp, which would draw 31 nA from a transconductor left on, and the model's terminal current reads as no C_eq, with the code at 0 |
 
-The command bench flow, flow/run_flow.py, runs the kit's stock OpenROAD flow on demkap_ctrl from synthesis through finish with flow/config.mk and flow/constraint.sdc, then times the routed block at the kit's slow and fast Liberty corners with find_timing_paths. The SDC sets a 100 ns clock, port delays of at most 20% of the period, 5% early and late derates, and a load on each output of one level shifter input, 22.0 fF, which the script takes from the level shifter's gates in the sign-off netlist. The flow repairs hold to 0.3 ns. The table below gives run E3.
+The command bench flow, flow/run_flow.py, runs the kit's stock OpenROAD flow on demkap_ctrl from synthesis through finish with flow/config.mk and flow/constraint.sdc, then times the routed block at the kit's slow and fast Liberty corners with find_timing_paths. The SDC sets a 100 ns clock, port delays of at most 20% of the period, 5% early and late derates, and a load on each output of one level shifter input, 22.0 fF, which the script takes from the level shifter's gates in the sign-off netlist. The flow repairs hold to 0.3 ns. The table below gives run E5.
 
 | figure | slow, 1.08 V, 125 °C | fast, 1.32 V, −40 °C | row |
 |---|---|---|---|
-| worst setup slack, recovery included | 76.83 ns | 78.68 ns | flow_setup, at least 0 |
-| worst hold slack, removal included | 0.736 ns | 0.309 ns | flow_hold, at least 0 |
+| worst setup slack, recovery included | 76.33 ns | 78.46 ns | flow_setup, at least 0 |
+| worst hold slack, removal included | 0.724 ns | 0.301 ns | flow_hold, at least 0 |
 | violations after detailed routing | 0 | | flow_violations, 0 |
 
-In run E3 the routed block holds 159 cells, 21 of them flip-flops and 60 hold-repair buffers, in 2616 µm² of cells on a die of 14 593 µm².
+In run E5 the routed block holds 293 cells besides fill, 35 of them flip-flops and 93 timing-repair buffers, 68 of those inserted for hold, in 4643 µm² of cells on a die of 22 466 µm². The acquisition counter and its request flag account for 14 of the flip-flops.
 
 ## 11 Stability
 
@@ -341,10 +380,19 @@ Each feedback amplifier's loop gain is measured at the three corners. The filter
 
 ## 12 Offset budget and crossings
 
-The offset budget by block is generated by `make offset-budget` (run B1 on commit 9fe4aa7, on the schematic before the core was drawn, and not run again since). It gives the conveyor's Z mirrors 7.3 mV, OTA3 6.7 mV, OTA4 4.2 mV and the transconductor 1.8 mV at k = 50, against 10.9 mV for all blocks together, and the systematic offset is 1.9 mV.
+The offset budget by block is generated by `make offset-budget` (run B1 on commit 9fe4aa7, on the schematic before the core was drawn, and not run again since, so it predates the modes' devices). It gives the conveyor's Z mirrors 7.3 mV, OTA3 6.7 mV, OTA4 4.2 mV and the transconductor 1.8 mV at k = 50, against 10.9 mV for all blocks together, and the systematic offset is 1.9 mV.
 
-The crossings of the specification's ranges are run outside CI by `make crossings` (run C2 on commit fef857f's circuits, with the extracted core), which runs each block's shortest bench once at seven crossings beside the three corners. Every bench gave every figure at every crossing, and every row held at every crossing except ceq_k50, which the specification states at typical alone. It spans 457.0 pF to 565.4 pF over the crossings, because C_eq follows C_L and so the ±10% of cap_cmim at the wcs and bcs corners. The start-up benches run their logic outputs with a 1 µs delay and 1 µs code edges, because shorter ones made ngspice back up past the co-simulated logic at some crossings. Run C1 of the same target, on the schematic before the core was drawn, had given the same outcome.
+The crossings of the specification's ranges are run outside CI by `make crossings` (run C2 on commit fef857f's circuits, with the extracted core, and not run again on the modes' circuits), which runs each block's shortest bench once at seven crossings beside the three corners. Every bench gave every figure at every crossing, and every row held at every crossing except ceq_k50, which the specification states at typical alone. It spans 457.0 pF to 565.4 pF over the crossings, because C_eq follows C_L and so the ±10% of cap_cmim at the wcs and bcs corners. The start-up benches run their logic outputs with a 1 µs delay and 1 µs code edges, because shorter ones made ngspice back up past the co-simulated logic at some crossings. Run C1 of the same target, on the schematic before the core was drawn, had given the same outcome.
 
 ## 13 Open items
 
-signoff/pending holds one row. The own row offset_k100 is out of reach with this multiplier after three recorded attempts, and stays printed as unmet with its best figure, 59.5 mV in run E3.
+signoff/pending holds six rows, each printed by CI as unmet with its best figure. The table below lists them.
+
+| row | figure | status |
+|---|---|---|
+| offset_k100 | 3σ of 77.0 mV against 25 mV (runs E4 and E5) | out of reach with this multiplier after three recorded attempts (doc/failures/offset_k100) |
+| corner_k100_mismatch | 350.9 Hz against 375 Hz at tt sample 2 (run E5) | follows that sample's 67.9 mV of offset at k = 100, three recorded attempts on the transconductor (doc/failures/corner_k100_sample.md) |
+| retune_kick_aim | 3.69 mV to 4.50 mV against the 2 mV design aim (run E5), the row's 5 mV met | three recorded attempts (doc/failures/retune_kick.md) |
+| ota4_open_source_level | an open group's sources 0.16 V to 0.19 V above their on-level against a few tens of millivolts | a bleed of a few nanoamperes cannot hold them closer, since the pair's current falls tenfold every 85 mV (doc/design_review.rst, N8) |
+| ci_time | 37 min 5 s against the aim of 30 minutes (run E5) | the operating points of the mismatch samples, no attempt recorded yet (section 7) |
+| retune_kick_schematic_view | 7.00 mV at fast against 5 mV, and one run stopped (run V3) | the extracted core meets the row, no attempt on the schematic view recorded yet (section 7) |

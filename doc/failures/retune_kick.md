@@ -25,4 +25,8 @@ Each figure below comes from a one-off `signoff sim signoff/demkap.toml retune -
 
 ## 4 Where the rest comes from
 
-At fast, with every OTA4 group kept on, the kick was 4.02 mV, and 3.84 mV with the C_e sections fixed as well, so about a third of it comes from the group switching and the rest comes with the tail step itself, which moves every group's sources. Keeping every group on would remove the group part, but the tuning ratio then fell from 4.556 to 4.505 on the schematic at tt (`signoff sim signoff/demkap.toml fc --corner tt --samples 0 --schematic`, same copies), too close to its 4.5 on the extracted core. The row is met at the three corners on the extracted core, with about 10% of margin at fast, but the 2 mV design aim is not. A slower move of the group sources, over tens of microseconds, is the next step, and it needs a current-starved gate drive for each group.
+At fast, with every OTA4 group kept on, the kick was 4.02 mV, and 3.84 mV with the C_e sections fixed as well, so about a third of it comes from the group switching and the rest comes with the tail step itself, which moves every group's sources. Keeping every group on would remove the group part, but the tuning ratio then fell from 4.556 to 4.505 on the schematic at tt (`signoff sim signoff/demkap.toml fc --corner tt --samples 0 --schematic`, same copies), too close to its 4.5 on the extracted core. In run E5, the sign-off in CI on commit 2d330a4, whose shifters limit their fall from vdd (failure note 'Select bits high at power-up without vddc'), the kick was 3.69 mV at tt, 4.13 mV at slow and 4.50 mV at fast. The row is met at the three corners on the extracted core, with about 10% of margin at fast, but the 2 mV design aim is not, and it stands on signoff/pending. A slower move of the group sources, over tens of microseconds, is the next step, and it needs a current-starved gate drive for each group.
+
+## 5 Schematic view
+
+In run V3, `make schematic-view` on commit 2d330a4 with the core as schematic, the kick was 4.17 mV at tt, 3.73 mV at slow and 7.00 mV at fast at 0 mV of input, and the run at tt with 20 mV of input stopped at 6.45 ms with 'timestep too small' on the fixture's node dref, at the 10 to 2 step. The row therefore failed in that view, not measured. The core's schematic carries no wiring, while the extracted core adds about 1.7 pF of it, and the same view gave 6.73 mV at fast before the shifters' fall was slowed (section 3). The sign-off judges the extracted core, where the row is met, and the miss of the schematic view stands on signoff/pending. The stop is of the kind in the failure note 'Transients stopped at a select code edge' and is not fixed.
