@@ -17,7 +17,7 @@
 * reference input switch
 * In power-down the switch opens, so the receiver's sink pulls the pin
 * into triode with no current, and ref is pulled to vdd.
-XMRS     ibias  pd    ref  vdd sg13_hv_pmos w=2u    l=0.5u  ; about 10 kOhm at 100 nA
+XMRS     ibias  pd    ref  vdd sg13_hv_pmos w=2u    l=0.5u  ; 4.6 kOhm at 100 nA, tt
 XMRU     ref    pdb   vdd  vdd sg13_hv_pmos w=1u    l=0.5u  ; ref pull-up in power-down
 
 * reference diode, 4 units

@@ -26,18 +26,19 @@ XMP2  b    a    vdd  vdd  sg13_hv_pmos w=0.5u l=8u    ; weaker side
 XMPL  a    vdd  vdd  vdd  sg13_hv_pmos w=10u  l=0.5u  ; off, leaks a above the MN1 leakage
 
 * output inverter, fast rise and slow fall
-* At a code step the bits that rise switch their OTA4 groups on within
-* 30 ns, and those that fall take about 0.5 us to open theirs, so a falling
-* bit crosses the switches' 1.4 V at least 0.19 us after a rising one at
-* every corner. A tail with every group open for a moment collapsed to
-* 0 V and surged through the next group to close (failure note 'Outputs
-* kicked at a select code step').
-* The long limiter's gate sits on vdd, not on a. On a, its 180 fF made a
+* At a code step the bits that rise switch their OTA4 groups on before
+* those that fall open theirs. With 100 fF of load, gates, overlaps and
+* wires, and 1 us input edges a
+* falling output crosses the switches' 1.4 V 84 ns (ss, 3.0 V, 0 C) to
+* 282 ns (ff) after a rising one. A tail with every group open for a moment
+* collapsed to 0 V and surged through the next group to close (failure note
+* 'Outputs kicked at a select code step').
+* The long limiter's gate sits on vdd, not on a. On a, its 170 fF made a
 * lag the vdd ramp by more than a threshold, and MP3 raised every select bit
 * at power-up with vddc absent.
 XMN3  out  a    lim  vss  sg13_hv_nmos w=1u   l=0.5u  ; fall switch, small gate on a
-XMN4  lim  vdd  vss  vss  sg13_hv_nmos w=0.3u l=120u  ; fall limiter, about 0.5 uA
-XMP3  out  a    vdd  vdd  sg13_hv_pmos w=2u   l=0.5u  ; about 100 fF of switch gates
+XMN4  lim  vdd  vss  vss  sg13_hv_nmos w=0.3u l=120u  ; fall limiter, 0.82 uA at tt
+XMP3  out  a    vdd  vdd  sg13_hv_pmos w=2u   l=0.5u  ; s3 carries 57 fF of gate oxide
 
 * b ballast
 XCB   b    vss  cap_cmim w=3u l=3u                    ; 13 fF, slows b at power-up

@@ -14,7 +14,7 @@ A series R_d and C_d damper across the outputs, 50 kΩ of rppd and 8 pF of cap_c
 
 The untrimmed output offset is the DC error current at vz times β/G_m. The conveyor's Z mirrors carry rhigh at their sources, which sets their matching without large gates, and the VCVS and the transconductor are linear over the offset that remains, so the corner stays in its window for every mismatch sample.
 
-demkap retunes while it runs, acquires at a wide bandwidth on request and powers down (section 3). The select branches steer their current between OTA4 and a dump rather than open, OTA4's open groups are held by bleeds, every C_e section is on at code 0, and the select bits rise within 30 ns and fall in about 0.5 µs, so that OTA4's tail never stands open during a step. A pd pin turns off every current of the filter and of its reference, forces ready low and joins the outputs.
+demkap retunes while it runs, acquires at a wide bandwidth on request and powers down (section 3). The select branches steer their current between OTA4 and a dump rather than open, OTA4's open groups are held by bleeds, every C_e section is on at code 0, and the select bits rise fast and fall through a 0.82 µA limiter, so that the rising bits close OTA4's groups before the falling bits open theirs and OTA4's tail never stands open during a step. A pd pin turns off every current of the filter and of its reference, forces ready low and joins the outputs.
 
 The design comes with a Verilog-A model of the whole filter, whose parameters the model bench characterises from the blocks at each corner (section 9), and with demkap_ctrl, the SystemVerilog block in the 1.2 V core that sequences the select code and goes through the kit's OpenROAD flow (section 10).
 

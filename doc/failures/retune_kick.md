@@ -20,7 +20,7 @@ Each figure below comes from a one-off `signoff sim signoff/demkap.toml retune -
 ## 3 Attempts
 
 1. The select branches steer between ib4 and a dump diode, with a 25 nA unit, so no branch drain moves by more than about 0.1 V and the power at code 5 stays as it was. Each OTA4 group has a bleed of 1/56 of the diode current, which holds its sources 0.16 V to 0.19 V above the on-level instead of 0.4 V. Every C_e section is on at code 0. The kick fell to 6.26 mV at tt, from the deck's first version, which started at code 2 with floating plates. Without the bleeds the steps that switch groups on gave 11.1 mV and 13.0 mV.
-2. The level shifters rise within 30 ns and fall slowly, so at every code step the rising bits close their groups before the falling bits open theirs. The deck now starts at code 0, as demkap_ctrl's hold does. With a fall of about 200 ns the kick fell to 4.04 mV at tt, 3.24 mV at slow and 6.73 mV at fast on the schematic, and to 3.77 mV, 2.56 mV and 4.92 mV on the extracted core (`signoff sim signoff/demkap.toml retune --corner tt,slow,fast --samples 0`). That fall still crossed the switches' 1.4 V up to 31 ns before a rise at slow, so it now takes about 0.5 µs and crosses at least 0.19 µs after a rise at every corner. On the extracted core at 0 mV of input that gave 3.60 mV, 3.85 mV and 4.53 mV.
+2. The level shifters rise within 30 ns and fall slowly, so at every code step the rising bits close their groups before the falling bits open theirs. The deck now starts at code 0, as demkap_ctrl's hold does. With a fall of about 200 ns the kick fell to 4.04 mV at tt, 3.24 mV at slow and 6.73 mV at fast on the schematic, and to 3.77 mV, 2.56 mV and 4.92 mV on the extracted core (`signoff sim signoff/demkap.toml retune --corner tt,slow,fast --samples 0`). That fall still crossed the switches' 1.4 V up to 31 ns before a rise at slow, so it then took about 0.5 µs and crossed at least 0.19 µs after a rise at every corner. The limiter of the failure note 'Select bits high at power-up without vddc' later cut that to 84 ns at slow. On the extracted core at 0 mV of input that gave 3.60 mV, 3.85 mV and 4.53 mV.
 3. Variants aimed at the rest, none kept. Section switches of 0.5 µm with slow enables gave 5.32 mV at tt and 7.76 mV at fast. A vref bypass of 0.5 pF, 1 pF or 10 pF in place of 2 pF gave 8.49 mV, 5.89 mV and 5.47 mV at tt, and an ideal vref 4.80 mV. Bleeds twice and four times as strong gave 7.12 mV at fast and 4.56 mV at tt, and group switches of 0.5 µm by 4 µm 7.80 mV at fast. A DC offset of +1 mV or −0.4 mV at OTA4's input gave 4.38 mV and 3.94 mV at tt, so the filter's own offset shift is not the cause.
 
 ## 4 Where the rest comes from
