@@ -44,18 +44,17 @@ test: check rtl pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Every configuration runs whole. OPEN passes, FAIL and ERROR stop the build.
+# Every configuration runs whole, never with --only or --early, so signoff
+# exits 0 on PASS and OPEN alone. It exits 1 on
+# FAIL and 2 on ERROR, and any exit but 0 stops the build.
 signoff: rtl layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  $(SIGNOFF) run $$config > $$log 2>&1; \
 	  status=$$?; \
-	  cat build/signoff-$$(basename $$config .toml).log; \
-	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
-	  case "$$last" in \
-	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
-	    *) echo "$$config: $$last (exit $$status)"; exit 1 ;; \
-	  esac; \
+	  cat $$log; \
+	  test $$status -eq 0 || { echo "$$config: signoff exited $$status"; exit 1; }; \
 	done
 
 pending:

@@ -98,7 +98,7 @@ The project needs these tools on the machine.
 
 `make check` finds each machine tool above, the kit under $PDK_ROOT (default /opt/pdk) and the flow under $FLOW_HOME (default /opt/orfs/flow), and installs the Python packages with pip when one is missing. `make sim` and `make test` run it first.
 
-Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The present verdict is SIGNOFF OPEN for signoff/demkap.toml, since the one row in signoff/pending is out of reach, and SIGNOFF PASS for signoff/core.toml.
+Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The present verdict is SIGNOFF OPEN for signoff/demkap.toml, since the two rows that it fails, offset_k100 and corner_k100_mismatch, stand on signoff/pending, and SIGNOFF PASS for signoff/core.toml (run E5). `make test` stops on any exit of `signoff run` but 0, which signoff gives for PASS and OPEN, and for PARTIAL, which the target never asks for.
 
 ## 4 Use
 
