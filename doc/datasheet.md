@@ -6,7 +6,7 @@
 
 ## 1 Design
 
-demkap is a first-order gm-C follower-integrator for the DC-offset-cancellation loop of an optical receiver lane, on IHP SG13G2 with sg13_hv MOS. A weak-inversion transconductor with differential-difference-pair CMFB drives a floating capacitance C_eq across its outputs, and the outputs return to its inverting input, so f_c = G_m/(2π·C_eq). Each of its two inputs is a multi-tanh doublet, so G_m holds within a few percent over the DC offset that the outputs carry.
+demkap is a gm-C follower-integrator for the DC-offset-cancellation loop of an optical receiver lane, on IHP SG13G2 with sg13_hv MOS. It is first order only well below the multiplier's own bandwidth, which the vz pole of section 9 sets. Above it C_eq gives way to the damper, and the response rises again to a resonance that the fc bench, sweeping to 100 kHz, does not reach. A weak-inversion transconductor with differential-difference-pair CMFB drives a floating capacitance C_eq across its outputs, and the outputs return to its inverting input, so f_c = G_m/(2π·C_eq). Each of its two inputs is a multi-tanh doublet, so G_m holds within a few percent over the DC offset that the outputs carry.
 
 C_eq is made from one grounded 10 pF cap_cmim, C_L, by a multiplier derived from a general impedance converter. A VCVS of two degenerated OTAs gives α = I_B1/I_B2 = 2. A class-AB translinear CCCII with pmos followers in their own wells acts as the nullor, with C_L at X. A CCCS of OTA3 and the sliced OTA4 gives β = I_B4/(2·I_B3). The result is C_eq = a_X·α·β·C_L, where a_X is the conveyor's gain from Y to X, and β follows the select code, so k = C_eq/C_L = 10 × code.
 
@@ -27,7 +27,7 @@ The top cell demkap has the ports below.
 | vdd | supply | 3.0 V to 3.6 V analog supply |
 | vddc | supply | 1.08 V to 1.32 V core supply, used only by the level shifters and the ready output |
 | vss | ground | substrate and analog ground |
-| ibias | input | PTAT reference, 100 nA at 27 °C, drawn from vdd through the bias tree into a transistor sink, and opened in power-down |
+| ibias | input | PTAT reference, 100 nA at 27 °C, drawn from vdd through the bias tree into a transistor sink, and opened in power-down, its tolerance in section 6 |
 | inp, inn | input | differential input, common mode 1.3 V to 1.7 V |
 | outp, outn | output | filtered differential output, common mode equal to the input's |
 | k3, k2, k1, k0 | input | select code in 1.2 V CMOS levels, k = 10 × code |
@@ -70,7 +70,7 @@ The three modes below are entered in service. Their rows are own rows of the sig
 | acquisition | a pulse on demkap_ctrl's acquire | code 2 for 4096 cycles, then the stored code in one step | acquisition_error |
 | power-down | pd high | every current off, ready low at once, outputs joined, code 0 from demkap_ctrl | powerdown_current, powerdown_output, powerdown_release |
 
-The retune bench, benches/retune.sp, starts from code 0 and steps the pins through 1 kΩ with 1 µs edges, 2, 5, 10, 5, 2, 10, 2, then powers down for 100 µs, holds code 0 and steps 2, 5, 10 again, at 0 mV and at 20 mV of differential input. These steps include the first switch-on of every C_e section after the code-0 hold and after the power-down. Its figure, measure/retune.py, is the largest deviation of the differential output within 300 µs of a step from the first-order path between its settled values before and after, whose time constant is fitted to the window's tail from 50 µs on.
+The retune bench, benches/retune.sp, starts from code 0 and steps the pins through 1 kΩ with 1 µs edges, 2, 5, 10, 5, 2, 10, 2, then powers down for 100 µs, holds code 0 and steps 2, 5, 10 again, at 0 mV and at 20 mV of differential input. These steps include the first switch-on of every C_e section after a code-0 hold that starts from the operating point and after the power-down. Its figure, measure/retune.py, is the largest deviation of the differential output within 300 µs of a step from the first-order path between its settled values before and after, whose time constant is fitted to the window's tail from 50 µs on.
 
 The acquisition bench, benches/acquisition.sp, applies a 20 mV differential step at code 10 together with the code 2 that demkap_ctrl drives after an acquire pulse, and reads the error 0.4 ms later against the value that code 2 settles to. The step back to code 10 after 409.6 µs is a 2 to 10 step of the retune bench. Without the pulse the same step settles in the step row's 1.1 ms to 1.4 ms at code 10.
 
@@ -81,13 +81,17 @@ The mode rows of run E5 are given below at the three corners. The retune rows ta
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | retune_kick, every judged step | at most 5 mV, designed to 2 mV | 3.69 mV | 4.13 mV | 4.50 mV |
-| kick at the first switch-on after the hold, 2 to 5 and 5 to 10 | within retune_kick | 1.42 mV, 3.69 mV | 1.12 mV, 4.13 mV | 2.35 mV, 4.03 mV |
-| kick at the first switch-on after the power-down, 2 to 5 and 5 to 10 | within retune_kick | 1.42 mV, 3.69 mV | 1.12 mV, 4.12 mV | 2.78 mV, 4.29 mV |
+| kick at the first switch-on after the hold, from the operating point at code 0, 2 to 5 and 5 to 10 | within retune_kick | 1.42 mV, 3.69 mV | 1.12 mV, 4.13 mV | 2.35 mV, 4.03 mV |
+| kick at the first switch-on after the power-down, from the operating point at code 0, 2 to 5 and 5 to 10 | within retune_kick | 1.42 mV, 3.69 mV | 1.12 mV, 4.12 mV | 2.78 mV, 4.29 mV |
 | common-mode excursion at a code step, printed only | none | 14.9 mV | 13.1 mV | 17.4 mV |
 | acquisition_error, 0.4 ms after the pulse | at most 0.4 mV | 0.053 mV | 0.095 mV | 0.020 mV |
 | powerdown_current, vdd and vddc pins | at most 100 nA | 1.32 nA | 1.15 nA | 3.18 nA |
 | powerdown_output, largest differential output in power-down | at most 10 mV | 4.32 mV | 5.51 mV | 5.30 mV |
-| powerdown_release, settling after the release | at most 2 ms | 0.732 ms | 0.758 ms | 0.695 ms |
+| powerdown_release, settling to 1 mV of vod and 15 mV of vcm after a 100 µs power-down at code 5 | at most 2 ms | 0.732 ms | 0.758 ms | 0.695 ms |
+
+The retune rows hold for steps after the filter has settled at code 0 from its operating point. After a power-up from 0 V, vz is still near vdd when demkap_ctrl's hold ends, so the C_e sections that the first code opens keep a charge, and the first later step that closes them fails retune_kick at slow and typical. This case stands on signoff/pending.
+
+The release repeats the start-up hold, so it settles more slowly at higher codes.
 
 The largest kick of each corner comes at a step to code 10 that switches on OTA4's group of eight units. At fast about a third of it came from the group switching and the rest with the tail step itself in an earlier look (failure note 'Outputs kicked at a select code step'). The 2 mV aim is not met and stands on signoff/pending.
 
@@ -166,7 +170,7 @@ The sign-off corners are given below. Mismatch runs use 30 fixed seeds at the ty
 | slow | ss | 3.0 V | 1.08 V | 0 °C | wcs |
 | fast | ff | 3.6 V | 1.32 V | 70 °C | bcs |
 
-The reference is a transistor mirror fed from the PTAT current, as the receiver's sink is, so that demkap's opened pin in power-down draws nothing. The benches drive the inputs from 50 kΩ a side with 1 µs edges, and load the outputs with the feedback stage, an hv nmos pair of W = 20 µm and L = 1 µm with a 10 µA tail, on a supply of its own.
+The reference is a transistor mirror fed from the PTAT current, as the receiver's sink is, so that demkap's opened pin in power-down draws nothing. f_c follows ibias one to one, so the corner rows hold for the nominal reference, and its tolerance adds to their spread. The benches drive the inputs from 50 kΩ a side with 1 µs edges, and load the outputs with the feedback stage, an hv nmos pair of W = 20 µm and L = 1 µm with a 10 µA tail, on a supply of its own.
 
 ## 7 Results
 
@@ -191,7 +195,7 @@ The runs that this datasheet, the design review and the failure notes cite are l
 | C1 | `make crossings`, core schematic | recorded in 7821538 | no verdict, a record |
 | C2 | `make crossings`, core extracted | fef857f's circuits, recorded in cec16e3 | no verdict, a record |
 
-The table below gives every row of the specification and every own row in each view. The typical column is the tt figure. The min and max columns give the least and the greatest figure over the corners that the row names, with the corner, and over the 30 seeds for the mismatch rows. The logic and flow rows run once and do not depend on the view, so they are given for E5 alone. The model answers six rows, and the others are not modelled. The mode rows are given in section 3.2.
+The table below gives every row of the specification and every own row in each view. The typical column is the tt figure. The min and max columns give the least and the greatest figure over the corners that the row names, with the corner, and over the 30 seeds for the mismatch rows. The logic and flow rows run once and do not depend on the view, so they are given for E5 alone. The model answers six rows, and the others are not modelled. The mode rows are given in section 3.2. The startup row counts from the start of the supply ramp until vod stays within 1 mV and vcm within 15 mV of their final values, the band of powerdown_release.
 
 | row | limit | run | min | typical | max |
 |---|---|---|---|---|---|
@@ -386,7 +390,7 @@ The crossings of the specification's ranges are run outside CI by `make crossing
 
 ## 13 Open items
 
-signoff/pending holds six rows, each printed by CI as unmet with its best figure. The table below lists them.
+signoff/pending holds seven rows, each printed by CI as unmet with its best figure where a run gives one. The table below lists them.
 
 | row | figure | status |
 |---|---|---|
@@ -396,3 +400,4 @@ signoff/pending holds six rows, each printed by CI as unmet with its best figure
 | ota4_open_source_level | an open group's sources 0.16 V to 0.19 V above their on-level against a few tens of millivolts | a bleed of a few nanoamperes cannot hold them closer, since the pair's current falls tenfold every 85 mV (doc/design_review.rst, N8) |
 | ci_time | 37 min 5 s against the aim of 30 minutes (run E5) | the operating points of the mismatch samples, no attempt recorded yet (section 7) |
 | retune_kick_schematic_view | 7.00 mV at fast against 5 mV, and one run stopped (run V3) | the extracted core meets the row, no attempt on the schematic view recorded yet (section 7) |
+| retune_kick_after_powerup | fails at slow and typical after a power-up from 0 V, no project run gives its figure yet | vz is still near vdd when the hold ends, so the C_e sections that the first code opens keep a charge (section 3.2), no attempt recorded yet |
