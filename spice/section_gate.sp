@@ -3,11 +3,11 @@
 * ----------------------------------------------------------------------------
 * c_i = s_i OR (code = 0). A section's bottom plate floats while its switch
 * is off, so every section is on during demkap_ctrl's code-0 hold and in
-* power-down. A plate opens at its on-level, 0 V, only where vz has settled
-* by the end of the hold. After a power-up from 0 V vz is still near vdd
-* then, and a section that the first code opens keeps a charge that kicks
-* the outputs when it closes again. Static CMOS in the vdd domain, no
-* standing current.
+* power-down, and each plate is at 0 V when its section opens. It stays
+* there only where vz has settled by the end of the hold. After a power-up
+* from 0 V vz is still near vdd then, and its fall pulls the open plates
+* below 0 V, which kicks the outputs when they close (datasheet, section
+* 3.2). Static CMOS in the vdd domain, no standing current.
 
 .subckt section_gate s3 s2 s1 s0 c3 c2 c1 c0 vdd vss
 

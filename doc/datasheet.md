@@ -400,4 +400,4 @@ signoff/pending holds seven rows, each printed by CI as unmet with its best figu
 | ota4_open_source_level | an open group's sources 0.16 V to 0.19 V above their on-level against a few tens of millivolts | a bleed of a few nanoamperes cannot hold them closer, since the pair's current falls tenfold every 85 mV (doc/design_review.rst, N8) |
 | ci_time | 37 min 5 s against the aim of 30 minutes (run E5) | the operating points of the mismatch samples, no attempt recorded yet (section 7) |
 | retune_kick_schematic_view | 7.00 mV at fast against 5 mV, and one run stopped (run V3) | the extracted core meets the row, no attempt on the schematic view recorded yet (section 7) |
-| retune_kick_after_powerup | fails at slow and typical after a power-up from 0 V, no project run gives its figure yet | vz is still near vdd when the hold ends, so the C_e sections that the first code opens keep a charge (section 3.2), no attempt recorded yet |
+| retune_kick_after_powerup | fails at slow and typical after a power-up from 0 V, no project run gives its figure yet | the C_e sections that the first code opens keep a charge (section 3.2), no attempt recorded yet |
