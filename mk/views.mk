@@ -6,7 +6,9 @@
 # configuration sits in records/, since it does not read signoff/pending and
 # gates nothing. signoff's spec/table.md and spec/values.csv are copied to
 # doc/views/schematic/, beside run.txt with the command, the commit and the
-# verdict line as signoff wrote it.
+# verdict line as signoff wrote it. Exit 1 is kept as a record, since this
+# configuration reads no pending and fails the pending rows; exit 2 (an
+# unreadable configuration) or any other stops.
 
 VIEW_CONFIG := records/views/schematic.toml
 VIEW_NAME   := demkap-schematic
@@ -21,9 +23,9 @@ schematic-view: check rtl
 	@$(SIGNOFF) run $(VIEW_CONFIG) > $(VIEW_LOG) 2>&1; \
 	  status=$$?; \
 	  tail -n 1 $(VIEW_LOG); \
-	  case "$$(tail -n 1 $(VIEW_LOG))" in \
-	    "SIGNOFF "*) ;; \
-	    *) echo "schematic-view: no verdict (exit $$status), see $(VIEW_LOG)"; exit 1 ;; \
+	  case $$status in \
+	    0|1) ;; \
+	    *) echo "schematic-view: signoff exited $$status, see $(VIEW_LOG)"; exit 1 ;; \
 	  esac; \
 	  spec=build/signoff/$(VIEW_NAME)/spec; \
 	  test "$$(grep -c '^|' $$spec/table.md 2>/dev/null)" -gt 2 \
