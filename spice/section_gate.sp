@@ -5,9 +5,10 @@
 * is off, so every section is on during demkap_ctrl's code-0 hold and in
 * power-down, and each plate is at 0 V when its section opens. It stays
 * there only where vz has settled by the end of the hold. After a power-up
-* from 0 V vz is still near vdd then, and its fall pulls the open plates
-* below 0 V, which kicks the outputs when they close (datasheet, section
-* 3.2). Static CMOS in the vdd domain, no standing current.
+* from 0 V or a release from power-down vz is still above its operating
+* level then, and its fall pulls the open plates below 0 V, which kicks the
+* outputs when they close (datasheet, section 3.2). Static CMOS in the vdd
+* domain, no standing current.
 
 .subckt section_gate s3 s2 s1 s0 c3 c2 c1 c0 vdd vss
 

@@ -76,7 +76,7 @@ The table below gives each row of the specification and the project's own rows i
 
 The core alone is signed off by signoff/core.toml (run K2, SIGNOFF PASS). Its DRC in the kit's KLayout deck has no error, its LVS matches, and its own rows hold: core_c_k50 of 236.3 pF to 283.7 pF against 200 pF to 333 pF over the three corners, and the least margins to LU.b (4.20 µm) and to the wide-line spacings on Metal1 to Metal5 (Metal5 at 0.00 µm, the rest at 0.06 µm or more). No TopMetal2 is drawn, so its row counts the spacings under its rule.
 
-The stretch rows, admittance phase of 85° and offset sigma of 10 mV, are missed in both transistor views. The mode rows, retune_kick, acquisition_error and the three power-down rows, are met at the three corners on the extracted core for steps from the operating point (datasheet, section 3.2). After a power-up from 0 V the first later step that closes the C_e sections opened by the first code fails retune_kick at slow and typical, since those sections keep a charge from the end of the hold. In the schematic view retune_kick read 7.00 mV at fast and one of its runs stopped at a code step. signoff/pending holds seven rows, each printed as unmet with its best figure where a run gives one: offset_k100 and corner_k100_mismatch, both out of reach after three recorded attempts, the retune kick's 2 mV design aim, its miss in the schematic view, its miss after a power-up from 0 V, the level of an open OTA4 group's sources, and CI's time of 37 min 5 s against its aim of 30 minutes. The five planted faults, two in circuits, one in the layout and two in demkap_ctrl, are each caught by the sign-off.
+The stretch rows, admittance phase of 85° and offset sigma of 10 mV, are missed in both transistor views. The mode rows, retune_kick, acquisition_error and the three power-down rows, are met at the three corners on the extracted core for the retune bench's steps, which start from the operating point or from a code-0 hold longer than demkap_ctrl's (datasheet, section 3.2). After a power-up from 0 V or a release from power-down, the first later step that closes the C_e sections opened by the first code fails retune_kick at slow and typical, and after a release at fast as well, since those sections keep a charge from the end of demkap_ctrl's hold. In the schematic view retune_kick read 7.00 mV at fast and one of its runs stopped at a code step. signoff/pending holds seven rows, each printed as unmet with its best figure where a run gives one: offset_k100 and corner_k100_mismatch, both out of reach after three recorded attempts, the retune kick's 2 mV design aim, its miss in the schematic view, its miss after a power-up from 0 V or a release from power-down, the level of an open OTA4 group's sources, and CI's time of 37 min 5 s against its aim of 30 minutes. The five planted faults, two in circuits, one in the layout and two in demkap_ctrl, are each caught by the sign-off.
 
 ## 3 Tools
 

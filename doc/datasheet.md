@@ -70,7 +70,7 @@ The three modes below are entered in service. Their rows are own rows of the sig
 | acquisition | a pulse on demkap_ctrl's acquire | code 2 for 4096 cycles, then the stored code in one step | acquisition_error |
 | power-down | pd high | every current off, ready low at once, outputs joined, code 0 from demkap_ctrl | powerdown_current, powerdown_output, powerdown_release |
 
-The retune bench, benches/retune.sp, starts from code 0 and steps the pins through 1 kΩ with 1 µs edges, 2, 5, 10, 5, 2, 10, 2, then powers down for 100 µs, holds code 0 and steps 2, 5, 10 again, at 0 mV and at 20 mV of differential input. These steps include the first switch-on of every C_e section after a code-0 hold that starts from the operating point and after the power-down. Its figure, measure/retune.py, is the largest deviation of the differential output within 300 µs of a step from the first-order path between its settled values before and after, whose time constant is fitted to the window's tail from 50 µs on.
+The retune bench, benches/retune.sp, starts from code 0 and steps the pins through 1 kΩ with 1 µs edges, 2, 5, 10, 5, 2, 10, 2, then powers down for 100 µs, holds code 0 and steps 2, 5, 10 again, at 0 mV and at 20 mV of differential input. These steps include the first switch-on of every C_e section after a code-0 hold that starts from the operating point, and after a power-down whose release holds code 0 for 200 µs, longer than demkap_ctrl's hold. Its figure, measure/retune.py, is the largest deviation of the differential output within 300 µs of a step from the first-order path between its settled values before and after, whose time constant is fitted to the window's tail from 50 µs on.
 
 The acquisition bench, benches/acquisition.sp, applies a 20 mV differential step at code 10 together with the code 2 that demkap_ctrl drives after an acquire pulse, and reads the error 0.4 ms later against the value that code 2 settles to. The step back to code 10 after 409.6 µs is a 2 to 10 step of the retune bench. Without the pulse the same step settles in the step row's 1.1 ms to 1.4 ms at code 10.
 
@@ -82,14 +82,14 @@ The mode rows of run E5 are given below at the three corners. The retune rows ta
 |---|---|---|---|---|
 | retune_kick, every judged step | at most 5 mV, designed to 2 mV | 3.69 mV | 4.13 mV | 4.50 mV |
 | kick at the first switch-on after the hold, from the operating point at code 0, 2 to 5 and 5 to 10 | within retune_kick | 1.42 mV, 3.69 mV | 1.12 mV, 4.13 mV | 2.35 mV, 4.03 mV |
-| kick at the first switch-on after the power-down, from the operating point at code 0, 2 to 5 and 5 to 10 | within retune_kick | 1.42 mV, 3.69 mV | 1.12 mV, 4.12 mV | 2.78 mV, 4.29 mV |
+| kick at the first switch-on after a power-down whose release holds code 0 for 200 µs, longer than demkap_ctrl's hold, 2 to 5 and 5 to 10 | within retune_kick | 1.42 mV, 3.69 mV | 1.12 mV, 4.12 mV | 2.78 mV, 4.29 mV |
 | common-mode excursion at a code step, printed only | none | 14.9 mV | 13.1 mV | 17.4 mV |
 | acquisition_error, 0.4 ms after the pulse | at most 0.4 mV | 0.053 mV | 0.095 mV | 0.020 mV |
 | powerdown_current, vdd and vddc pins | at most 100 nA | 1.32 nA | 1.15 nA | 3.18 nA |
 | powerdown_output, largest differential output in power-down | at most 10 mV | 4.32 mV | 5.51 mV | 5.30 mV |
 | powerdown_release, settling to 1 mV of vod and 15 mV of vcm after a 100 µs power-down at code 5 | at most 2 ms | 0.732 ms | 0.758 ms | 0.695 ms |
 
-The retune rows hold for steps after the filter has settled at code 0 from its operating point. After a power-up from 0 V, vz is still near vdd when demkap_ctrl's hold ends, so the C_e sections that the first code opens keep a charge, and the first later step that closes them fails retune_kick at slow and typical. This case stands on signoff/pending.
+The retune rows hold for the bench's steps, which start from the operating point at code 0 and, after the power-down, from a hold of code 0 for 200 µs. After a power-up from 0 V or a release from power-down, vz is still away from its operating level when demkap_ctrl's hold ends, so the C_e sections that the first code opens keep a charge, and the first later step that closes them fails retune_kick at slow and typical, and after a release at fast as well. Both cases stand on signoff/pending in one row.
 
 The release repeats the start-up hold, so it settles more slowly at higher codes.
 
@@ -400,4 +400,4 @@ signoff/pending holds seven rows, each printed by CI as unmet with its best figu
 | ota4_open_source_level | an open group's sources 0.16 V to 0.19 V above their on-level against a few tens of millivolts | a bleed of a few nanoamperes cannot hold them closer, since the pair's current falls tenfold every 85 mV (doc/design_review.rst, N8) |
 | ci_time | 37 min 5 s against the aim of 30 minutes (run E5) | the operating points of the mismatch samples, no attempt recorded yet (section 7) |
 | retune_kick_schematic_view | 7.00 mV at fast against 5 mV, and one run stopped (run V3) | the extracted core meets the row, no attempt on the schematic view recorded yet (section 7) |
-| retune_kick_after_powerup | fails at slow and typical after a power-up from 0 V, no project run gives its figure yet | the C_e sections that the first code opens keep a charge (section 3.2), no attempt recorded yet |
+| retune_kick_after_powerup | fails at slow and typical after a power-up from 0 V or a release from power-down, and at fast after a release, no project run gives its figure yet | the C_e sections that the first code opens keep a charge (section 3.2), no attempt recorded yet |
