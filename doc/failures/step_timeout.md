@@ -14,4 +14,4 @@ The time-out was set against a settled step run of about 15 s, as its comment sa
 
 ## 3 Fix
 
-The step bench's time-out is 10 minutes, five times the run alone and still well short of the ringing run. The retune bench's is 30 minutes, the sign-off's default. No bench, circuit or limit changed.
+The step bench's time-out is 10 minutes, five times the run alone and still well short of the ringing run. The retune bench's is 30 minutes, the sign-off's default. No bench, circuit or limit changed. `.ci/run` on a clean clone of commit 663e60a then passed in 62 min 56 s with SIGNOFF OPEN on the two pending rows of before, and its step run at slow took 2 min 52 s and its retune runs at slow 9 minutes at most.
